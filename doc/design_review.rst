@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, against the requirements alone. Each fault below came with a
+worked case. The table gives the fix as built and the bench figure that covers it. A case that a later part must cover
+names that part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - DR-1
+     - A dvdd-level gate cannot steer a pass gate that sits at 1.3 to 1.4 V, so the sink calibration path stays open
+       and the trim runs to 0.
+     - Blocks binding rows
+     - Ten level shifters to avdd and fifteen to VH deliver both polarities, and the steering switches keep at least
+       0.3 V of overdrive at ss_cold.
+     - ``sink_dc`` and ``sink_step`` with the controls through kit buffers and shifters, printing the selected gate
+       voltage; ``system`` at tt.
+   * - DR-2
+     - Equal overdrive gives every branch the same loop gain but the LSB loop crosses near 200 MHz, above its
+       sense-node pole, so its phase margin is negative.
+     - Blocks loop stability and code-1 settling
+     - Each smaller branch's pass gate is padded to about the MSB's capacitance, so all loops cross near the same
+       frequency, with the sense-node pole at least three times higher.
+     - ``sink_loop`` and ``source_loop`` print each branch's margin and unity-gain frequency; the step benches run
+       code 1.
+   * - DR-3
+     - The SAR keeps a bit while the source is at most the sink, so the search truncates and the residual is
+       one-sided, up to a whole step.
+     - Minor
+     - A half-step current (3.2 uA, a copy of Iref) is drawn from the calibration node during the search only, so
+       the search rounds.
+     - ``system`` prints the signed residual (``mismatch_signed_pct``). The sweep of the untrimmed mismatch needs the
+       model and the logic bench, which are not built yet.
+   * - DR-4
+     - The CPU time of the plan ignored the locked samples and would exceed 30 minutes on 8 cores.
+     - Eats the CI time aim
+     - The system run is about 335 us, the 256 codes are stepped with ``alter`` in one session, and the fault is
+       aimed at the short ``sink_dc`` bench.
+     - The README records the CPU minutes per bench from the CI run's report.
+   * - DR-5
+     - With VH at 0 V and the electrode return up, the source drains forward-bias into their well, so the first
+       pulses start from a charged Cdl.
+     - Blocks function rows
+     - Benches ramp the electrode return with VH, and the datasheet states that VH stays up whenever an electrode
+       is connected.
+     - ``system`` prints V(Cdl) at reset release (``cdl_release_mv``); ``powerup`` ramps the return with VH.
+   * - DR-6
+     - A cross-coupled shifter keeps its state when dvdd falls, so a full-scale anodic phase keeps flowing, and the
+       shifters start at random at power-up.
+     - Blocks the power-up requirement
+     - ``supply_monitor`` raises ``hold_avdd`` and ``hold_vh``, which force every shifter off and every gate clamp
+       on while a supply is missing.
+     - ``powerup`` over six ramp orders and a 20 us dvdd dropout, row ``powerup_leakage``.
+   * - DR-7
+     - An anodic full-scale phase from a 2.5 V return ends above the source's compliance at VH = 4.5 V.
+     - Eats the source headroom
+     - The electrode returns to 2.25 V and pulses are cathodic first.
+     - ``system`` and ``source_step`` print the peak V(isrc).
+   * - DR-8
+     - One ohm of strap outside the Kelvin point of the 156 Ohm MSB takes the whole DNL limit, and a
+       capacitance-only extraction cannot see it.
+     - Binding DNL rows fail on silicon
+     - Straps are budgeted at 0.1% of each sense resistance, scaled by 2^k, and the schematic carries them until the
+       layout exists.
+     - The planted fault raises the MSB bottom strap and ``sink_dc`` catches it. The layout's strap report comes
+       with the drawn sink array.
+   * - DR-9
+     - A uniform OTA offset line gives about 1.3 LSB of DNL sigma at the major carry, so many parts are
+       non-monotonic.
+     - Stretch rows fail
+     - The input devices of bits 5 to 7 are sized for 0.4 mV of offset sigma.
+     - ``sink_dc`` and ``source_dc`` print ``msb_error_lsb`` beside the DNL rows under mismatch.
+   * - DR-10
+     - The source's padded PMOS gate swings further than the sink's before current flows, so the anodic phase
+       loses edge charge that no budget held.
+     - Eats the balance margin
+     - The balance budget holds 0.25% for edge charge, and the on edges of both arrays are matched.
+     - ``system`` prints each phase's charge and each array's on-edge delay.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R2-1
+     - A 500 kOhm trimmed string fed by 0.4 uA cannot settle within a SAR step, and each pulse start kicks the tap
+       by about 0.3 pC, costing about 1.25% of a phase's charge.
+     - Blocks calibration and balance
+     - The trimmed string carries a 10 uA copy of Iref through about 20 kOhm.
+     - ``system`` prints the balance; the settling of the tap is shown in the source array's block note.
+   * - R2-2
+     - If the pulse enables were registered at 1 MHz, an off edge could wait almost a clock period and two equal
+       phases could differ by a period.
+     - Blocks settling off and balance
+     - After done, ``sink_on`` and ``src_on`` gate the code into the enables without a register.
+     - ``system`` places the pulse edges 0.37 us away from the clock edges and measures delays from the pins.
+   * - R2-3
+     - After a dvdd dropout the flip-flops hold random states, so the control could come up done with a false trim.
+     - Blocks calibration at every start-up
+     - ``supply_monitor`` drives ``supply_ok``, which resets the control asynchronously, so it calibrates again.
+     - ``powerup`` row ``powerup_recalibration``. Icarus keeps its state without a supply, so the bench shows the
+       restart by the reset and not a scrambled state.
+   * - R2-4
+     - With VH missing, the calibration could run and finish with trim 63, and nothing would repeat it.
+     - Blocks calibration
+     - ``supply_monitor`` watches VH, raises ``hold_avdd`` and holds the control in reset until VH is valid.
+     - ``powerup`` row ``powerup_early_calibration``, with avdd and dvdd up 70 us before VH.

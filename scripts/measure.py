@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+# Bench figures from ngspice data
+
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Return (names, rows) of a wrdata file: an optional header line, then rows of numbers."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such data file")
+    names, rows = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                if rows or names:
+                    raise MeasureError(f"{path}:{number}: cannot read '{line.strip()[:60]}'")
+                names = words
+                continue
+            if any(math.isnan(value) or math.isinf(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not a finite number")
+            if rows and len(values) != len(rows[0]):
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {len(rows[0])}")
+            rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    return names, rows
+
+
+def dnl(currents):
+    """DNL of a DAC from the output of every code in order, in LSB of the end-point line."""
+    if len(currents) != 256:
+        raise MeasureError(f"DNL needs 256 codes, got {len(currents)}")
+    lsb = (currents[255] - currents[0]) / 255
+    if lsb == 0:
+        raise MeasureError("full scale equals zero scale")
+    steps = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, 256)]
+    worst = min(range(255), key=lambda index: steps[index])
+    return {
+        "dnl_min_lsb": steps[worst],
+        "dnl_min_code": worst + 1,
+        "dnl_abs_max_lsb": max(abs(step) for step in steps),
+        "msb_error_lsb": steps[127],
+        "lsb_ua": abs(lsb) * 1e6,
+    }
+
+
+def crossing(time, values, level, start, rising):
+    """First time after index start where values cross level in the given direction, interpolated."""
+    for index in range(max(start, 1), len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            fraction = before / (before - after)
+            return index, time[index - 1] + fraction * (time[index] - time[index - 1])
+    raise MeasureError("the control never crosses half its swing " + ("upwards" if rising else "downwards"))
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values between start and stop."""
+    area = span = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right > left:
+            area += 0.5 * (values[index - 1] + values[index]) * (right - left)
+            span += right - left
+    if span <= 0:
+        raise MeasureError("empty averaging window")
+    return area / span
+
+
+def last_exit(time, values, first, last, outside):
+    """Time after which values stay inside the band, from the last sample outside it."""
+    found = None
+    for index in range(first, last + 1):
+        if outside(values[index]):
+            found = index
+    if found is None:
+        return time[first]
+    if found == last:
+        return None
+    return time[found + 1]
+
+
+def settle(time, control, current, band=0.05):
+    """On and off settling of a current step, in seconds from the control's edges."""
+    if len(time) < 3:
+        raise MeasureError("too few samples")
+    middle = 0.5 * (min(control) + max(control))
+    if max(control) - min(control) <= 0:
+        raise MeasureError("the control never moves")
+    on_index, on_edge = crossing(time, control, middle, 1, True)
+    off_index, off_edge = crossing(time, control, middle, on_index, False)
+    final = window_mean(time, current, on_edge + 0.9 * (off_edge - on_edge), off_edge)
+    if final == 0:
+        raise MeasureError("the current never turns on")
+    limit = band * abs(final)
+    tail = [value for t, value in zip(time, current) if on_edge + 0.9 * (off_edge - on_edge) <= t <= off_edge]
+    inside_on = last_exit(time, current, on_index, off_index - 1, lambda value: abs(value - final) > limit)
+    if tail and max(tail) - min(tail) > limit:
+        inside_on = None
+    inside_off = last_exit(time, current, off_index, len(time) - 1, lambda value: abs(value) > limit)
+    return {
+        "on_s": (inside_on if inside_on is not None else off_edge) - on_edge,
+        "on_settled": inside_on is not None,
+        "off_s": (inside_off if inside_off is not None else time[-1]) - off_edge,
+        "off_settled": inside_off is not None,
+        "final_a": final,
+        "on_edge_s": on_edge,
+        "off_edge_s": off_edge,
+    }
+
+
+def unwrap(phases):
+    result = [phases[0]]
+    for phase in phases[1:]:
+        step = phase - result[-1]
+        step -= 360 * round(step / 360)
+        result.append(result[-1] + step)
+    return result
+
+
+def margin(frequency, gain):
+    """Phase margin and unity-gain frequency of a loop gain T, positive and real at low frequency."""
+    magnitude = [abs(value) for value in gain]
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    phase = unwrap([math.degrees(cmath.phase(value)) for value in gain])
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain starts at {phase[0]:.0f} deg: the loop is positive feedback or the sign is swapped")
+    for index in range(1, len(gain)):
+        if magnitude[index] < 1 <= magnitude[index - 1]:
+            low, high = math.log(magnitude[index - 1]), math.log(magnitude[index])
+            fraction = low / (low - high)
+            log_f = math.log(frequency[index - 1]) + fraction * (math.log(frequency[index]) - math.log(frequency[index - 1]))
+            crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+            return 180 + crossing_phase, math.exp(log_f)
+    raise MeasureError("loop gain never falls below one")
+
+
+def leakage(time, supplies, minimums, currents, allowance):
+    """Largest output current while any supply is below its minimum, strictly and from allowance seconds after it fell."""
+    strict = settled = 0.0
+    episode = None
+    for index, moment in enumerate(time):
+        low = any(levels[index] < minimum * (1 - 1e-3) for levels, minimum in zip(supplies, minimums))
+        if not low:
+            episode = None
+            continue
+        if episode is None:
+            episode = moment
+        largest = max(abs(values[index]) for values in currents)
+        strict = max(strict, largest)
+        if moment - episode >= allowance:
+            settled = max(settled, largest)
+    return strict, settled
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_dnl(path):
+    _, rows = read_table(path)
+    figures = dnl([row[-1] for row in rows])
+    for name in ("dnl_min_lsb", "dnl_min_code", "dnl_abs_max_lsb", "msb_error_lsb", "lsb_ua"):
+        show(name, figures[name])
+
+
+def run_settle(path):
+    _, rows = read_table(path)
+    if len(rows[0]) < 3:
+        raise MeasureError(f"{path}: settle needs columns time, control, current")
+    figures = settle([row[0] for row in rows], [row[1] for row in rows], [row[-1] for row in rows])
+    show("on_us", figures["on_s"] * 1e6)
+    show("off_us", figures["off_s"] * 1e6)
+    show("final_ma", figures["final_a"] * 1e3)
+    show("on_settled", int(figures["on_settled"]))
+    show("off_settled", int(figures["off_settled"]))
+
+
+def run_leak(path, *minimums):
+    _, rows = read_table(path)
+    if not minimums:
+        raise MeasureError("leak needs the minimum of each supply")
+    count = len(minimums)
+    if len(rows[0]) < 1 + count + 1:
+        raise MeasureError(f"{path}: leak needs time, {count} supplies and at least one current")
+    time = [row[0] for row in rows]
+    supplies = [[row[1 + index] for row in rows] for index in range(count)]
+    currents = [[row[index] for row in rows] for index in range(1 + count, len(rows[0]))]
+    strict, settled = leakage(time, supplies, [float(value) for value in minimums], currents, 1e-6)
+    show("leak_ua", settled * 1e6)
+    show("leak_strict_ua", strict * 1e6)
+
+
+def run_margin(path):
+    _, rows = read_table(path)
+    if len(rows[0]) < 3 or len(rows[0]) % 2 != 1:
+        raise MeasureError(f"{path}: margin needs frequency and (real, imaginary) pairs")
+    frequency = [row[0] for row in rows]
+    worst = None
+    for branch in range((len(rows[0]) - 1) // 2):
+        gain = [complex(row[1 + 2 * branch], row[2 + 2 * branch]) for row in rows]
+        phase_margin, unity = margin(frequency, gain)
+        show(f"pm_b{branch}_deg", phase_margin)
+        show(f"ugf_b{branch}_mhz", unity / 1e6)
+        worst = phase_margin if worst is None else min(worst, phase_margin)
+    show("phase_margin_deg", worst)
+
+
+COMMANDS = {"dnl": run_dnl, "settle": run_settle, "margin": run_margin, "leak": run_leak}
+
+
+def main(argv):
+    if len(argv) < 3 or argv[1] not in COMMANDS or argv[1] != "leak" and len(argv) != 3:
+        print(f"usage: measure.py {{{'|'.join(COMMANDS)}}} FILE [supply minimums for leak]", file=sys.stderr)
+        return 2
+    path = argv[2]
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        COMMANDS[argv[1]](path, *argv[3:])
+    except (MeasureError, ValueError) as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,265 @@
+# Bench figure tests
+
+import cmath
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "measure.py")
+LSB = 10e-6
+
+
+def ideal_codes(scale=1.0):
+    return [scale * LSB * code for code in range(256)]
+
+
+def write(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return str(path)
+
+
+# DNL
+
+def test_dnl_ideal_is_zero():
+    figures = measure.dnl(ideal_codes())
+    assert abs(figures["dnl_min_lsb"]) < 1e-9
+    assert abs(figures["lsb_ua"] - 10) < 1e-9
+
+
+def test_dnl_short_msb_found_at_code_128():
+    currents = [LSB * code - (0.8 * LSB if code >= 128 else 0) for code in range(256)]
+    figures = measure.dnl(currents)
+    assert figures["dnl_min_code"] == 128
+    # end-point LSB shrinks by 0.8/255, so the step is 0.2 LSB of that line
+    expected = (LSB - 0.8 * LSB) / (LSB * (1 - 0.8 / 255)) - 1
+    assert figures["dnl_min_lsb"] == pytest.approx(expected, abs=1e-9)
+    assert figures["msb_error_lsb"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_dnl_sign_of_current_does_not_matter():
+    currents = [LSB * code - (0.5 * LSB if code >= 64 else 0) for code in range(256)]
+    positive = measure.dnl(currents)
+    negative = measure.dnl([-value for value in currents])
+    assert negative["dnl_min_lsb"] == pytest.approx(positive["dnl_min_lsb"])
+    assert negative["dnl_min_code"] == 64
+
+
+def test_dnl_worst_picked_in_both_orders():
+    first = [LSB * code - (0.3 * LSB if code >= 32 else 0) - (0.6 * LSB if code >= 200 else 0) for code in range(256)]
+    second = [LSB * code - (0.6 * LSB if code >= 32 else 0) - (0.3 * LSB if code >= 200 else 0) for code in range(256)]
+    assert measure.dnl(first)["dnl_min_code"] == 200
+    assert measure.dnl(second)["dnl_min_code"] == 32
+
+
+def test_dnl_abs_max_takes_positive_steps():
+    currents = [LSB * code + (0.7 * LSB if code >= 100 else 0) for code in range(256)]
+    figures = measure.dnl(currents)
+    assert figures["dnl_abs_max_lsb"] == pytest.approx(1.7 / (1 + 0.7 / 255) - 1, abs=1e-9)
+
+
+def test_dnl_needs_256_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.dnl(ideal_codes()[:255])
+
+
+def test_dnl_flat_output_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.dnl([1e-3] * 256)
+
+
+# settling
+
+def step_response(tau_on, tau_off, final=2.55e-3, on=1e-6, off=11e-6, end=20e-6, points=20000):
+    time, control, current = [], [], []
+    for index in range(points + 1):
+        t = end * index / points
+        time.append(t)
+        control.append(1.8 if on <= t < off else 0.0)
+        if t < on:
+            value = 0.0
+        elif t < off:
+            value = final * (1 - math.exp(-(t - on) / tau_on))
+        else:
+            reached = final * (1 - math.exp(-(off - on) / tau_on))
+            value = reached * math.exp(-(t - off) / tau_off)
+        current.append(value)
+    return time, control, current
+
+
+def test_settle_first_order_known_answer():
+    time, control, current = step_response(0.2e-6, 0.05e-6)
+    figures = measure.settle(time, control, current)
+    assert figures["on_s"] == pytest.approx(0.2e-6 * math.log(20), rel=0.02)
+    assert figures["off_s"] == pytest.approx(0.05e-6 * math.log(20), rel=0.05)
+    assert figures["final_a"] == pytest.approx(2.55e-3, rel=1e-4)
+
+
+def test_settle_doubles_with_time_constant():
+    slow = measure.settle(*step_response(0.4e-6, 0.05e-6))
+    fast = measure.settle(*step_response(0.2e-6, 0.05e-6))
+    assert slow["on_s"] / fast["on_s"] == pytest.approx(2, rel=0.03)
+
+
+def test_settle_edges_not_swapped():
+    time, control, current = step_response(0.5e-6, 0.02e-6)
+    figures = measure.settle(time, control, current)
+    assert figures["on_edge_s"] == pytest.approx(1e-6, abs=2e-9)
+    assert figures["off_edge_s"] == pytest.approx(11e-6, abs=2e-9)
+    assert figures["on_s"] > figures["off_s"]
+
+
+def test_settle_sink_current_negative():
+    time, control, current = step_response(0.2e-6, 0.05e-6, final=-1.28e-3)
+    figures = measure.settle(time, control, current)
+    assert figures["on_s"] == pytest.approx(0.2e-6 * math.log(20), rel=0.02)
+    assert figures["final_a"] < 0
+
+
+def test_settle_ringing_counts_last_exit():
+    time, control, current = step_response(0.1e-6, 0.05e-6)
+    current = [value * (1 + (0.08 if 3e-6 < t < 3.2e-6 else 0)) for t, value in zip(time, current)]
+    figures = measure.settle(time, control, current)
+    assert figures["on_s"] == pytest.approx(2.2e-6, abs=0.01e-6)
+
+
+def test_settle_slow_drift_is_not_settled():
+    time, control, current = step_response(20e-6, 0.05e-6)
+    figures = measure.settle(time, control, current)
+    assert not figures["on_settled"]
+    assert figures["on_s"] == pytest.approx(10e-6, abs=1e-9)
+
+
+def test_settle_without_off_edge_fails():
+    time, control, current = step_response(0.2e-6, 0.05e-6, off=30e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle(time, control, current)
+
+
+# loop margin
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def sweep():
+    return [10 ** (1 + 8 * index / 800) for index in range(801)]
+
+
+def test_margin_two_pole_known_answer():
+    frequency = sweep()
+    gain = [two_pole(f, 1000, 1e3, 1e6) for f in frequency]
+    phase_margin, unity = measure.margin(frequency, gain)
+    # |T| = 1 where f^2 (1 + f^2/1e12) = 1e12, so f = 786 kHz
+    assert unity == pytest.approx(786.2e3, rel=0.01)
+    expected = 180 - math.degrees(math.atan(unity / 1e3) + math.atan(unity / 1e6))
+    assert phase_margin == pytest.approx(expected, abs=0.5)
+
+
+def test_margin_swapped_sign_fails():
+    frequency = sweep()
+    gain = [-two_pole(f, 1000, 1e3, 1e6) for f in frequency]
+    with pytest.raises(measure.MeasureError):
+        measure.margin(frequency, gain)
+
+
+def test_margin_below_one_fails():
+    frequency = sweep()
+    with pytest.raises(measure.MeasureError):
+        measure.margin(frequency, [two_pole(f, 0.5, 1e3, 1e6) for f in frequency])
+
+
+def test_margin_least_branch_in_both_orders(tmp_path):
+    frequency = sweep()
+    good = [two_pole(f, 1000, 1e3, 10e6) for f in frequency]
+    poor = [two_pole(f, 1000, 1e3, 0.5e6) for f in frequency]
+    for order, name in ((good, poor), "a"), ((poor, good), "b"):
+        rows = [[f, *sum(([branch[i].real, branch[i].imag] for branch in order), [])] for i, f in enumerate(frequency)]
+        path = write(tmp_path / f"loop_{name}.txt", ["frequency", "t0r", "t0i", "t1r", "t1i"], rows)
+        output = subprocess.run([sys.executable, SCRIPT, "margin", path], capture_output=True, text=True, check=True).stdout
+        values = dict(line.split(" = ") for line in output.strip().split("\n"))
+        expected = measure.margin(frequency, poor)[0]
+        assert float(values["phase_margin_deg"]) == pytest.approx(expected, abs=0.01)
+
+
+# leakage while a supply is low
+
+def dropout(drop_at, current_until, points=2001, end=20e-6):
+    time = [end * index / (points - 1) for index in range(points)]
+    dvdd = [0.0 if drop_at <= t < drop_at + 8e-6 else 1.8 for t in time]
+    avdd = [3.3] * points
+    current = [2.55e-3 if t < current_until else 0.3e-6 for t in time]
+    return time, [avdd, dvdd], current
+
+
+def test_leak_counts_only_low_supply_after_allowance():
+    time, supplies, current = dropout(5e-6, 5.4e-6)
+    strict, settled = measure.leakage(time, supplies, [3.0, 1.62], [current], 1e-6)
+    assert strict == pytest.approx(2.55e-3)
+    assert settled == pytest.approx(0.3e-6)
+
+
+def test_leak_late_turn_off_is_caught():
+    time, supplies, current = dropout(5e-6, 7e-6)
+    strict, settled = measure.leakage(time, supplies, [3.0, 1.62], [current], 1e-6)
+    assert settled == pytest.approx(2.55e-3)
+
+
+def test_leak_supply_at_its_minimum_is_not_low():
+    time = [0, 1e-6, 2e-6, 3e-6]
+    strict, settled = measure.leakage(time, [[1.62] * 4], [1.62], [[1e-3] * 4], 1e-6)
+    assert strict == 0 and settled == 0
+
+
+def test_leak_takes_worst_current_in_both_orders():
+    time, supplies, current = dropout(5e-6, 0)
+    small = [value * 0 + 0.2e-6 for value in current]
+    large = [value * 0 + 0.9e-6 for value in current]
+    for order in ((small, large), (large, small)):
+        _, settled = measure.leakage(time, supplies, [3.0, 1.62], list(order), 1e-6)
+        assert settled == pytest.approx(0.9e-6)
+
+
+def test_leak_needs_minimums(tmp_path):
+    path = write(tmp_path / "supplies.txt", ["time", "avdd", "isrc"], [[0, 3.3, 0], [1e-6, 3.3, 0]])
+    done = subprocess.run([sys.executable, SCRIPT, "leak", path], capture_output=True, text=True)
+    assert done.returncode != 0
+    done = subprocess.run([sys.executable, SCRIPT, "leak", path, "three"], capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+# files
+
+def test_missing_file_fails(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "dnl", str(tmp_path / "absent.txt")], capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    rows = "\n".join(f"{code} {code * LSB:.6e}" for code in range(256)).replace("\n100 ", "\n100 x")
+    path.write_text("index current\n" + rows + "\n")
+    done = subprocess.run([sys.executable, SCRIPT, "dnl", str(path)], capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("index current\n0 0\n1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_dnl_from_file_prints_figures(tmp_path):
+    path = write(tmp_path / "codes.txt", ["index", "current"], [[code, value] for code, value in enumerate(ideal_codes())])
+    output = subprocess.run([sys.executable, SCRIPT, "dnl", path], capture_output=True, text=True, check=True).stdout
+    assert "dnl_min_lsb = " in output and "lsb_ua = 10" in output
