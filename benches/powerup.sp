@@ -60,8 +60,8 @@ Atoanalog [d_done d_cmp_clk d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ha
 + [done cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 half_step cal_sel
 + src_en7 src_en6 src_en5 src_en4 src_en3 src_en2 src_en1 src_en0
 + sink_en7 sink_en6 sink_en5 sink_en4 sink_en3 sink_en2 sink_en1 sink_en0] toanalog
-.model tobits adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p)
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=100p
+.model tobits adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1n fall_delay=1n)
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=1n
 .model toanalog dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 
 Xdut avdd dvdd vh 0 iref vcal isink isrc
@@ -75,16 +75,20 @@ set wr_vecnames
 save v(avdd) v(dvdd) v(vh) i(vprobe_src) i(vprobe_sink) v(done) v(supply_ok)
 tran 5n 495u 0 20n
 
+* logic threshold
+meas tran dvdd_level max v(dvdd)
+let vmid = dvdd_level/2
+
 * no calibration may finish before every supply is valid
 meas tran done_in_orders max v(done) from=0 to=236u
 meas tran done_before_vh max v(done) from=236u to=338u
-let early_done = (done_in_orders > dvdd/2) + (done_before_vh > dvdd/2)
+let early_done = (done_in_orders gt vmid) + (done_before_vh gt vmid)
 print early_done
 
 * a dvdd dropout restarts the calibration
 meas tran done_after_dropout find v(done) at=433u
 meas tran done_at_end find v(done) at=494u
-let recalibrated = (done_after_dropout < dvdd/2) * (done_at_end > dvdd/2)
+let recalibrated = (done_after_dropout lt vmid) * (done_at_end gt vmid)
 print recalibrated
 
 wrdata powerup.txt v(avdd) v(dvdd) v(vh) i(vprobe_src) i(vprobe_sink)

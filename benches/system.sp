@@ -55,8 +55,8 @@ Atoanalog [d_done d_cmp_clk d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ha
 + [done cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 half_step cal_sel
 + src_en7 src_en6 src_en5 src_en4 src_en3 src_en2 src_en1 src_en0
 + sink_en7 sink_en6 sink_en5 sink_en4 sink_en3 sink_en2 sink_en1 sink_en0] toanalog
-.model tobits adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p)
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=100p
+.model tobits adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1n fall_delay=1n)
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=1n
 .model toanalog dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 
 Xdut avdd dvdd vh 0 iref vcal isink isrc
@@ -65,18 +65,22 @@ Xdut avdd dvdd vh 0 iref vcal isink isrc
 + cal_sel half_step trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp supply_ok initbalancedac
 
 .control
-save i(vprobe_sink) i(vprobe_src) i(vvcal) i(vavdd) i(vvh) v(done) v(half_step) v(rst_n) v(sink_on) v(src_on)
+save v(dvdd) i(vprobe_sink) i(vprobe_src) i(vvcal) i(vavdd) i(vvh) v(done) v(half_step) v(rst_n) v(sink_on) v(src_on)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cdl) v(return) v(electrode)
-tran 5n 337u 0 20n
+tran 5n 337u 0 100n
+
+* logic threshold
+meas tran dvdd_level find v(dvdd) at=0.5u
+let vmid = dvdd_level/2
 
 * calibration timing
-meas tran t_release when v(rst_n)={dvdd/2} rise=1
-meas tran t_done when v(done)={dvdd/2} rise=1
+meas tran t_release when v(rst_n)=$&vmid rise=1
+meas tran t_done when v(done)=$&vmid rise=1
 let done_us = (t_done - t_release)*1e6
 print done_us
 
 * mismatch before trim, at the end of the start phase
-meas tran t_half_on when v(half_step)={dvdd/2} rise=1
+meas tran t_half_on when v(half_step)=$&vmid rise=1
 let untrimmed_from = t_half_on - 2u
 meas tran ical_untrimmed avg i(vvcal) from=$&untrimmed_from to=$&t_half_on
 let mismatch_untrimmed_signed_pct = 100*ical_untrimmed/2.55m
@@ -97,12 +101,13 @@ meas tran trim_bit2 find v(trim2) at=60u
 meas tran trim_bit3 find v(trim3) at=60u
 meas tran trim_bit4 find v(trim4) at=60u
 meas tran trim_bit5 find v(trim5) at=60u
-let trim_code = (trim_bit0 > dvdd/2) + 2*(trim_bit1 > dvdd/2) + 4*(trim_bit2 > dvdd/2) + 8*(trim_bit3 > dvdd/2) + 16*(trim_bit4 > dvdd/2) + 32*(trim_bit5 > dvdd/2)
+let trim_code = (trim_bit0 gt vmid) + 2*(trim_bit1 gt vmid) + 4*(trim_bit2 gt vmid) + 8*(trim_bit3 gt vmid) + 16*(trim_bit4 gt vmid) + 32*(trim_bit5 gt vmid)
 print trim_code
 
 * electrode state at reset release
-meas tran cdl_at_release find v(cdl,return) at=1u
-let cdl_release_mv = 1000*cdl_at_release
+meas tran cdl_at_release find v(cdl) at=1u
+meas tran return_at_release find v(return) at=1u
+let cdl_release_mv = 1000*(cdl_at_release - return_at_release)
 print cdl_release_mv
 
 * quiescent current, code 0 with both arrays enabled
@@ -128,9 +133,9 @@ let mismatch_mid_pct = abs(mismatch_mid_signed_pct)
 print mismatch_mid_pct mismatch_mid_signed_pct
 
 * on-edge delay of each array, pin to half of full scale
-meas tran t_sink_pin when v(sink_on)={dvdd/2} rise=2
+meas tran t_sink_pin when v(sink_on)=$&vmid rise=2
 meas tran t_sink_half when i(vprobe_sink)=1.275m rise=1 from=66u
-meas tran t_src_pin when v(src_on)={dvdd/2} rise=2
+meas tran t_src_pin when v(src_on)=$&vmid rise=2
 meas tran t_src_half when i(vprobe_src)=1.275m rise=1 from=136u
 let sink_on_delay_ns = 1e9*(t_sink_half - t_sink_pin)
 let src_on_delay_ns = 1e9*(t_src_half - t_src_pin)
@@ -138,6 +143,5 @@ print sink_on_delay_ns src_on_delay_ns
 
 * source headroom
 meas tran isrc_peak_v max v(electrode) from=136u to=200u
-print isrc_peak_v
 .endc
 .end
