@@ -1,0 +1,30 @@
+* Sink branch OTA
+
+* Symmetrical OTA with a PMOS input pair at the 0.2 V sense level. The pair's
+* drains sit one NMOS Vgs above vss and must stay below 0.2 V + |Vtp|. The
+* pair's well goes to avdd so that body effect raises |Vtp| by about 0.3 V; with
+* the well on the tail the pair fell into triode at ff_hot.
+* inp takes vref_sink, inn the Kelvin-sensed resistor top; out rises when inn < inp.
+.subckt ota_sink avdd vss inp inn out pbias
++ w_tail=6.4 w_in=100 l_in=10 w_load=10 l_load=12 w_mirror=12 l_mirror=8
+
+* tail, 8 uA from pbias (10 uA per 8 um at l=4)
+XMtail tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_tail} l=4 ad={0.5*w_tail} as={0.5*w_tail} pd={2*(w_tail+0.5)} ps={2*(w_tail+0.5)}
+
+* input pair
+XMin_p left inp tail avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_in} l={l_in} ad={0.5*w_in} as={0.5*w_in} pd={2*(w_in+0.5)} ps={2*(w_in+0.5)}
+XMin_n right inn tail avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_in} l={l_in} ad={0.5*w_in} as={0.5*w_in} pd={2*(w_in+0.5)} ps={2*(w_in+0.5)}
+
+* diode loads, long for matching
+XMload_l left left vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} ad={0.5*w_load} as={0.5*w_load} pd={2*(w_load+0.5)} ps={2*(w_load+0.5)}
+XMload_r right right vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} ad={0.5*w_load} as={0.5*w_load} pd={2*(w_load+0.5)} ps={2*(w_load+0.5)}
+
+* pull-down leg, 1:1 from the left load
+XMdown out left vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} ad={0.5*w_load} as={0.5*w_load} pd={2*(w_load+0.5)} ps={2*(w_load+0.5)}
+
+* pull-up path, right load turned over by a PMOS mirror
+XMturn turn right vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} ad={0.5*w_load} as={0.5*w_load} pd={2*(w_load+0.5)} ps={2*(w_load+0.5)}
+XMup_d turn turn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
+XMup out turn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
+
+.ends ota_sink
