@@ -73,7 +73,7 @@ Xdut avdd dvdd vh 0 iref vcal isink isrc
 set wr_singlescale
 set wr_vecnames
 save v(avdd) v(dvdd) v(vh) i(vprobe_src) i(vprobe_sink) v(done) v(supply_ok)
-tran 5n 495u 0 20n
+tran 5n 495u 0 100n
 
 * logic threshold
 meas tran dvdd_level max v(dvdd)
