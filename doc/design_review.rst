@@ -103,8 +103,10 @@ Second review
      - A 500 kOhm trimmed string fed by 0.4 uA cannot settle within a SAR step, and each pulse start kicks the tap
        by about 0.3 pC, costing about 1.25% of a phase's charge.
      - Blocks calibration and balance
-     - The trimmed string carries a 10 uA copy of Iref through about 20 kOhm.
-     - ``system`` prints the balance; the settling of the tap is shown in the source array's block note.
+     - The trimmed string carries a 10 uA copy of Iref through about 20 kOhm, with 50 Ohm steps and 20 pF of
+       decoupling to VH, so the tap settles within a step and the kick at a pulse start is absorbed.
+     - ``system`` prints the calibrated mismatch and the balance of the full-scale pulse. A bench of its own for the
+       tap's settling after a trial bit is not built yet.
    * - R2-2
      - If the pulse enables were registered at 1 MHz, an off edge could wait almost a clock period and two equal
        phases could differ by a period.
