@@ -21,8 +21,9 @@ First review
      - A dvdd-level gate cannot steer a pass gate that sits at 1.3 to 1.4 V, so the sink calibration path stays open
        and the trim runs to 0.
      - Blocks binding rows
-     - Ten level shifters to avdd and fifteen to VH deliver both polarities, and the steering switches keep at least
-       0.3 V of overdrive at ss_cold.
+     - Ten level shifters to avdd and fifteen to VH deliver both polarities. The sink steering switches are NMOS
+       devices gated at avdd, which sit 1.77 V above the selected MSB gate at ss_cold (``sink_dc`` figure
+       ``steer_margin_v``). Their overdrive itself is not printed yet.
      - ``sink_dc`` and ``sink_step`` with the controls through kit buffers and shifters, printing the selected gate
        voltage; ``system`` at tt.
    * - DR-2
@@ -78,8 +79,10 @@ First review
      - A uniform OTA offset line gives about 1.3 LSB of DNL sigma at the major carry, so many parts are
        non-monotonic.
      - Stretch rows fail
-     - The input devices of bits 5 to 7 are sized for 0.4 mV of offset sigma.
-     - ``sink_dc`` and ``source_dc`` print ``msb_error_lsb`` beside the DNL rows under mismatch.
+     - Not met as planned. Input pairs large enough for 0.4 mV of offset sigma cost the branch loops most of their
+       phase margin, so the sink's bits 5 to 7 use 1000 um2 devices (about 1 mV sigma) and the source's use the
+       same small pair as its low bits, until the OTAs are reworked.
+     - ``sink_dc`` and ``source_dc`` print ``msb_error_lsb`` beside the stretch DNL rows under mismatch.
    * - DR-10
      - The source's padded PMOS gate swings further than the sink's before current flows, so the anodic phase
        loses edge charge that no budget held.

@@ -22,16 +22,13 @@ add("* because a 50 ohm segment of this poly is shorter than its own heads allow
 def step(name, a, b):
     add(f"XR{name}a {a} {b} vss sky130_fd_pr__res_high_po w=5.73 l=0.48")
     add(f"XR{name}b {a} {b} vss sky130_fd_pr__res_high_po w=5.73 l=0.48")
-for i in range(18):
-    a = f"fine{i}"
-    b = "tap0" if i == 17 else f"fine{i+1}"
-    step(f"fine{i}", a, b)
-add("")
-add("* tap steps, tap63 is tail")
-for i in range(63):
-    a = f"tap{i}"
-    b = "tail" if i == 62 else f"tap{i+1}"
-    step(f"step{i}", a, b)
+chain = [f"fine{i}" for i in range(18)] + [f"tap{i}" for i in range(63)] + ["tail"]
+for index in range(81):
+    if index == 18:
+        add("")
+        add("* tap steps, tap63 is tail")
+    name = f"fine{index}" if index < 18 else f"step{index - 18}"
+    step(name, chain[index], chain[index + 1])
 add("")
 add("* tap tree, one level per trim bit, bit 0 nearest the string")
 add("* PMOS with the gate at 0 V and the channel above 4 V, so every level has over 2 V of drive")
