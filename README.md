@@ -29,7 +29,66 @@ on the same sense resistor, so the calibration measures the very resistors, OTAs
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/initbalancedac.toml` of 2026-12-22 on the schematic netlists,
+with estimated wire loads in the sink and source arrays. The corners are tt (3.3 V, 37 C), ss_cold (3.0 V, -20 C,
+resistors and capacitors high) and ff_hot (3.6 V, 85 C, low), with dvdd and vh at the ends of their ranges. The
+mismatch column is the worst of five fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch |
+|---|---|---|---|---|---|
+| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.024% | 0.17% | 0.18% | 0.15% |
+| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.007% | 0.076% | 0.12% | 0.18% |
+| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.26% | 2.04% | 3.68% | 2.62% |
+| Trim code after calibration (`system.trim_code`) | printed | 31 | 40 | 18 | 29 to 43 |
+| Calibration done after reset release (`system.done_us`) | at most 80 us | 49.5 us | 49.5 us | 49.5 us | 49.5 us |
+| Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.36 mA | 0.36 mA | 0.37 mA | |
+| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.559 mA | 2.549 mA | 2.572 mA | |
+| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.002 | -0.001 | -0.003 | |
+| Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.001 | -0.001 | -0.002 | |
+| Sink compliance, 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.074% | 0.055% | 0.105% | |
+| Source compliance, VH-0.8 to VH-4.5 V (`source_dc.compliance_pct`) | at most 1% | 0.21% | 0.22% | 0.26% | |
+| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.41/0.49/0.75 us | 0.51/0.52/0.84 us | 0.42/0.46/0.66 us | |
+| Sink settling off (`sink_step.off_us`) | at most 0.5 us | 0.003 us | 0.003 us | 0.002 us | |
+| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.34/0.31/0.32 us | 0.48/0.43/0.45 us | 0.25/0.23/0.24 us | |
+| Source settling off (`source_step.off_us`) | at most 0.5 us | 0.005 us | 0.005 us | 0.005 us | |
+| Sink loop phase margin, least of 8 (`sink_loop.phase_margin_deg`) | at least 45 deg | 59 deg | 60 deg | 58 deg | |
+| Source loop phase margin, least of 8 (`source_loop.phase_margin_deg`) | at least 45 deg | 67 deg | 66 deg | 67 deg | |
+| Output current while a supply is low (`powerup.leak_ua`) | at most 1 uA | 0.48 uA | 0.49 uA | 0.48 uA | |
+| Calibrations finished before every supply was valid (`powerup.early_done`) | 0 | 0 | 0 | 0 | |
+| Calibration restarted after a dvdd dropout (`powerup.recalibrated`) | 1 | 1 | 1 | 1 | |
+| Mid-code balance after full-scale calibration (`system.mismatch_mid_pct`, stretch) | at most 1% | 0.007% | 0.17% | 0.15% | 1.55% (missed) |
+| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 3.07 LSB (missed) |
+| Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 2.74 LSB (missed) |
+
+The stretch rows under mismatch are missed because the OTAs of bits 5 to 7 have about 1 mV of offset sigma, not the
+0.4 mV of the plan: the larger input pairs that would reach it cost the branch loops most of their phase margin (see
+the design review). One source sample is non-monotonic at the major carry (DNL -2.7 LSB). The real-number model, the
+logic bench, the logic flow and the drawn sink array are not built yet, and their rows stand in `signoff/pending`.
+
+The output leakage row allows 1 us after a supply falls below its minimum for the branches to turn off. Without that
+allowance the dvdd dropout shows the full 2.55 mA for the 0.2 to 0.3 us in which dvdd falls from 1.62 V to the
+monitor's threshold (1.34 to 1.37 V), and the bench prints that figure as `leak_strict_ua`.
+
+Other figures of the same run: the sink and source on edges reach half of full scale 278 ns and 247 ns after their
+pins at tt (`system.sink_on_delay_ns`, `system.src_on_delay_ns`), the electrode peaks at 3.27 V during the anodic
+phase (`system.isrc_peak_v`), and V(Cdl) at reset release is -0.5 mV at tt and -16 mV at ff_hot, where the pass
+devices' leakage flows through the 1 MOhm Rct (`system.cdl_release_mv`).
+
+### Run time
+
+The full run took 27.6 minutes of wall time and 147 CPU minutes on 8 cores, while other simulations shared the
+machine. The minutes per bench below are the sums of each ngspice run's wall time in that run.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| system | 3 corners and 5 samples | 71 |
+| powerup | 3 corners | 34 |
+| sink_dc | 3 corners and 5 samples | 18 |
+| source_dc | 3 corners and 5 samples | 14 |
+| sink_step, source_step | 9 each | 5 |
+| sink_loop, source_loop | 3 each | 2 |
+| block checks | 3 each | 1 |
+| planted fault (sink_dc at 3 corners) | 3 | 3 (wall) |
 
 ## Operation
 
