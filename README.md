@@ -29,7 +29,8 @@ on the same sense resistor, so the calibration measures the very resistors, OTAs
 
 ## Results
 
-Every figure below comes from `signoff run signoff/initbalancedac.toml` of 2026-12-22 on the schematic netlists,
+Every figure below comes from `signoff run signoff/initbalancedac.toml` as `.ci/run` ran it on a clean clone on
+2026-12-22, on the schematic netlists,
 with estimated wire loads in the sink and source arrays. The corners are tt (3.3 V, 37 C), ss_cold (3.0 V, -20 C,
 resistors and capacitors high) and ff_hot (3.6 V, 85 C, low), with dvdd and vh at the ends of their ranges. The
 mismatch column is the worst of five fixed-seed samples at tt.
@@ -76,19 +77,22 @@ devices' leakage flows through the 1 MOhm Rct (`system.cdl_release_mv`).
 
 ### Run time
 
-The full run took 27.6 minutes of wall time and 147 CPU minutes on 8 cores, while other simulations shared the
-machine. The minutes per bench below are the sums of each ngspice run's wall time in that run.
+That CI run took 31.9 minutes of wall time and 168 CPU minutes on 8 cores, against an aim of 30 minutes. The
+minutes per bench below are the sums of each ngspice run's wall time, from its run folder's file times.
 
 | Bench | Runs | Minutes |
 |---|---|---|
 | system | 3 corners and 5 samples | 71 |
-| powerup | 3 corners | 34 |
-| sink_dc | 3 corners and 5 samples | 18 |
-| source_dc | 3 corners and 5 samples | 14 |
-| sink_step, source_step | 9 each | 5 |
-| sink_loop, source_loop | 3 each | 2 |
-| block checks | 3 each | 1 |
-| planted fault (sink_dc at 3 corners) | 3 | 3 (wall) |
+| powerup | 3 corners | 41 |
+| sink_dc | 3 corners and 5 samples | 20 |
+| source_dc | 3 corners and 5 samples | 16 |
+| sink_step, source_step | 9 each | 6 |
+| sink_loop, source_loop | 3 each | 3 |
+| shifter, comparator and monitor checks | 3 each | 2 |
+| planted fault (sink_dc at 3 corners) | 3 | 4 (wall) |
+
+The planted fault, a sink MSB bottom strap drawn 0.68 um wide (about 1.5 Ohm), moves `sink_dc.dnl_min_lsb` to -1.07
+to -1.18 LSB at the three corners, and the row `sink_dnl` catches it.
 
 ## Operation
 
