@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 RTL := rtl/initbalancedac_control.sv
 COSIM := benches/control_cosim.sv
 
-.PHONY: all setup rtl test system signoff crossings clean
+.PHONY: all setup rtl test system signoff crossings mismatch-record clean
 
 all: rtl
 
@@ -28,12 +28,37 @@ build/control.vvp: $(RTL) $(COSIM)
 test: setup rtl
 	$(PYTHON) -m pytest -v tests
 
-# Whole circuit at the typical corner
+# Whole circuit at the typical corner, without the mismatch samples
 system: setup rtl
-	signoff sim $(CONFIG) system --corner tt
+	signoff sim $(CONFIG) system --corner tt --samples 0
 
 signoff: setup rtl
 	signoff run $(CONFIG)
+
+# Shortest bench of each block at the corner crossings, outside CI; the log is kept in build/
+CROSSINGS := crossings/initbalancedac_crossings.toml
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_passive_low ff_passive_high
+CROSSING_BENCHES := sink_step source_step shifter_check cal_sensor_check supply_monitor_check reference_check
+
+crossings: setup rtl
+	@mkdir -p build
+	@date -u +"crossings run on %Y-%m-%d %H:%M UTC" > build/crossings.log
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner" | tee -a build/crossings.log; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 > build/crossing.out 2>&1 || status=1; \
+	  cat build/crossing.out >> build/crossings.log; grep -E "^row|rror" build/crossing.out || true; \
+	done; done; exit $$status
+
+# Twenty fixed-seed mismatch samples of the array and reference benches at tt, outside CI
+MISMATCH_BENCHES := sink_dc source_dc reference_check
+
+mismatch-record: setup rtl
+	@mkdir -p build
+	@date -u +"mismatch record run on %Y-%m-%d %H:%M UTC" > build/mismatch.log
+	@for bench in $(MISMATCH_BENCHES); do \
+	  echo "== $$bench, 20 samples at tt" | tee -a build/mismatch.log; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 >> build/mismatch.log 2>&1 || echo "$$bench failed" | tee -a build/mismatch.log; \
+	done
 
 clean:
 	rm -rf build

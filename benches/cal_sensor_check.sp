@@ -1,22 +1,30 @@
 Calibration sensor decision and timing check
 
-* supplies, bench bias on its own avdd source
+* supplies
 Vavdd avdd 0 {vdd}
-Vbias avdd_bench 0 {vdd}
+Vavdd_sensor avdd_sensor 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
+Vvh vh 0 {vh}
 Vvcal vcal_src 0 2.5
 Rvcal vcal_src vcal 50
 
-* pbias diode, 10 uA with a finite output impedance
-XMpd pbias pbias avdd_bench avdd_bench sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-Ipb pbias 0 10u
-Rpb pbias 0 100meg
+* reference at trim 32 for pbias and ihalf, with 100 MOhm on Iref
+Iref 0 iref dc 10u
+Rref_source iref 0 100meg
+Vtrim_high trim_high 0 {vh}
+Xreference avdd vh 0 iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
++ vref_sink vref_source pbias nbias ihalf reference
 
-* ihalf mirror, 3.2 uA
-Iih avdd_bench nh 3.2u
-Rih avdd_bench nh 100meg
-XMnd nh nh 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
-XMnm ihalf nh 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
+* Both arrays hang on the calibration node with the calibration path selected and
+* every branch off, so the node carries their drains and leakage.
+Vsink_off sink_off 0 {vdd}
+Vsource_off source_off 0 {vh}
+Xsink avdd 0 vref_sink pbias 0 0 0 0 0 0 0 0
++ sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off 0 isink cal sink_array
+Xsource vh 0 vref_source nbias 0 0 0 0 0 0 0 0
++ source_off source_off source_off source_off source_off source_off source_off source_off source_off 0 isrc cal source_array
+Vsink_output isink 0 2.25
+Vsource_output isrc 0 2.25
 
 * clk_cmp, high 1 us every 2 us, rising at 1, 3, 5 ... us
 Vclk clk_src 0 pulse(0 {dvdd} 1u 1n 1n 1u 2u)
@@ -46,10 +54,10 @@ XRrep rep_top rep 0 sky130_fd_pr__res_high_po w=2.85 l=20.58
 Irep rep 0 1u
 
 * sensor
-Xdut avdd dvdd 0 cal vcal clk_cmp half_step ihalf cmp pbias cal_sensor
+Xdut avdd_sensor dvdd 0 cal vcal clk_cmp half_step ihalf cmp pbias cal_sensor
 Ccmp cmp 0 20f
 
-.save v(rep) v(cal) v(vcal) v(clk_cmp) v(cmp) v(dvdd) i(Vavdd)
+.save v(rep) v(cal) v(vcal) v(clk_cmp) v(cmp) v(dvdd) i(Vavdd_sensor)
 .options method=gear
 
 .control
@@ -112,7 +120,7 @@ while k < 8
 end
 let settle_ns = settle_max * 1e9
 let kick_mv = kick_max * 1e3
-meas tran iavdd avg i(Vavdd) from=0.5u to=16u
+meas tran iavdd avg i(Vavdd_sensor) from=0.5u to=16u
 let iavdd_ua = -iavdd * 1e6
 let input_mv = input_min * 1e3
 echo "input_mv = $&input_mv"

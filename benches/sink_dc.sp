@@ -16,43 +16,26 @@ Xreference avdd vh 0 iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim
 Vhalf ihalf 0 2.5
 
 * code bits and cal_sel through kit buffers and shifters to avdd
+.include control_path.inc
 Vhold hold 0 0
-Vcode0 code_source0 0 dc 0
-Rcode0 code_source0 code_in0 50
-Xbuffer0 code_in0 0 0 dvdd dvdd code0 sky130_fd_sc_hd__buf_4
-Xshifter0 dvdd avdd 0 hold code0 en0 en_b0 level_shifter
-Vcode1 code_source1 0 dc 0
-Rcode1 code_source1 code_in1 50
-Xbuffer1 code_in1 0 0 dvdd dvdd code1 sky130_fd_sc_hd__buf_4
-Xshifter1 dvdd avdd 0 hold code1 en1 en_b1 level_shifter
-Vcode2 code_source2 0 dc 0
-Rcode2 code_source2 code_in2 50
-Xbuffer2 code_in2 0 0 dvdd dvdd code2 sky130_fd_sc_hd__buf_4
-Xshifter2 dvdd avdd 0 hold code2 en2 en_b2 level_shifter
-Vcode3 code_source3 0 dc 0
-Rcode3 code_source3 code_in3 50
-Xbuffer3 code_in3 0 0 dvdd dvdd code3 sky130_fd_sc_hd__buf_4
-Xshifter3 dvdd avdd 0 hold code3 en3 en_b3 level_shifter
-Vcode4 code_source4 0 dc 0
-Rcode4 code_source4 code_in4 50
-Xbuffer4 code_in4 0 0 dvdd dvdd code4 sky130_fd_sc_hd__buf_4
-Xshifter4 dvdd avdd 0 hold code4 en4 en_b4 level_shifter
-Vcode5 code_source5 0 dc 0
-Rcode5 code_source5 code_in5 50
-Xbuffer5 code_in5 0 0 dvdd dvdd code5 sky130_fd_sc_hd__buf_4
-Xshifter5 dvdd avdd 0 hold code5 en5 en_b5 level_shifter
-Vcode6 code_source6 0 dc 0
-Rcode6 code_source6 code_in6 50
-Xbuffer6 code_in6 0 0 dvdd dvdd code6 sky130_fd_sc_hd__buf_4
-Xshifter6 dvdd avdd 0 hold code6 en6 en_b6 level_shifter
-Vcode7 code_source7 0 dc 0
-Rcode7 code_source7 code_in7 50
-Xbuffer7 code_in7 0 0 dvdd dvdd code7 sky130_fd_sc_hd__buf_4
-Xshifter7 dvdd avdd 0 hold code7 en7 en_b7 level_shifter
-Vcal_sel cal_source 0 dc 0
-Rcal_sel cal_source cal_in 50
-Xbuffer_cal cal_in 0 0 dvdd dvdd cal_code sky130_fd_sc_hd__buf_4
-Xshifter_cal dvdd avdd 0 hold cal_code cal_sel cal_sel_b level_shifter
+Vcode0 code0 0 dc 0
+Vcode1 code1 0 dc 0
+Vcode2 code2 0 dc 0
+Vcode3 code3 0 dc 0
+Vcode4 code4 0 dc 0
+Vcode5 code5 0 dc 0
+Vcode6 code6 0 dc 0
+Vcode7 code7 0 dc 0
+Xpath0 dvdd avdd hold code0 en0 en_b0 control_path
+Xpath1 dvdd avdd hold code1 en1 en_b1 control_path
+Xpath2 dvdd avdd hold code2 en2 en_b2 control_path
+Xpath3 dvdd avdd hold code3 en3 en_b3 control_path
+Xpath4 dvdd avdd hold code4 en4 en_b4 control_path
+Xpath5 dvdd avdd hold code5 en5 en_b5 control_path
+Xpath6 dvdd avdd hold code6 en6 en_b6 control_path
+Xpath7 dvdd avdd hold code7 en7 en_b7 control_path
+Vcal_sel cal_code 0 dc 0
+Xpath_cal dvdd avdd hold cal_code cal_sel cal_sel_b control_path
 
 * array
 Xarray avdd 0 vref_sink pbias en0 en1 en2 en3 en4 en5 en6 en7
@@ -74,6 +57,10 @@ let low = 0
 let high = 0
 let currents = vector(256)
 let index = 0
+
+* Deselect the transient operating point, so a start that Newton, gmin and source
+* stepping cannot solve fails the run instead of returning an unsettled state.
+optran 1 1 1 0 10u 0
 
 * quiescent current at code 0
 op
@@ -107,16 +94,28 @@ let pair_vsd0_v = v(xarray.xota0.tail) - v(xarray.xota0.right)
 let pair_vsd7_v = v(xarray.xota7.tail) - v(xarray.xota7.right)
 print pair_vsd0_v pair_vsd7_v
 
-* compliance from 0.8 to 4.5 V
-alter voutput dc = 0.8
-op
-let const.low[0] = -i(voutput)
-alter voutput dc = 4.5
-op
-let const.high[0] = -i(voutput)
-let compliance_signed_pct = (const.high - const.low)/const.low*100
-let compliance_pct = abs(compliance_signed_pct)
-print compliance_pct compliance_signed_pct
+* compliance over five output levels from 0.8 to 4.5 V
+setplot const
+compose outputs values 0.8 1.5 2.5 3.5 4.5
+let low = 1
+let high = 0
+let step = 0
+while const.step < 5
+  let output_v = const.outputs[const.step]
+  alter voutput dc = $&output_v
+  op
+  let current = -i(voutput)
+  if current < const.low
+    let const.low = current
+  end
+  if current > const.high
+    let const.high = current
+  end
+  let const.step = const.step + 1
+  destroy $curplot
+end
+let compliance_pct = (const.high - const.low)/const.low*100
+print compliance_pct
 alter voutput dc = 2.5
 
 * every code, stepped in one session

@@ -1,205 +1,116 @@
-Sink array branch loops, broken at each pass gate
+Sink array branch loops, broken at each output and calibration pass gate
+.include loop_setup.inc
 
-* supplies
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vvh vh 0 {vh}
-
-* reference current with 100 MOhm source impedance
-Iref 0 iref dc 10u
-Rref_source iref 0 100meg
-
-* reference at trim 32; ihalf returns to the 2.5 V calibration level
-Vtrim_high trim_high 0 {vh}
-Xreference avdd vh 0 iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
-+ vref_sink vref_source pbias nbias ihalf reference
-Vhalf ihalf 0 2.5
-
-* code bits and cal_sel through kit buffers and shifters to avdd
-Vhold hold 0 0
-Vcode0 code_source0 0 dc {dvdd}
-Rcode0 code_source0 code_in0 50
-Xbuffer0 code_in0 0 0 dvdd dvdd code0 sky130_fd_sc_hd__buf_4
-Xshifter0 dvdd avdd 0 hold code0 en0 en_b0 level_shifter
-Vcode1 code_source1 0 dc {dvdd}
-Rcode1 code_source1 code_in1 50
-Xbuffer1 code_in1 0 0 dvdd dvdd code1 sky130_fd_sc_hd__buf_4
-Xshifter1 dvdd avdd 0 hold code1 en1 en_b1 level_shifter
-Vcode2 code_source2 0 dc {dvdd}
-Rcode2 code_source2 code_in2 50
-Xbuffer2 code_in2 0 0 dvdd dvdd code2 sky130_fd_sc_hd__buf_4
-Xshifter2 dvdd avdd 0 hold code2 en2 en_b2 level_shifter
-Vcode3 code_source3 0 dc {dvdd}
-Rcode3 code_source3 code_in3 50
-Xbuffer3 code_in3 0 0 dvdd dvdd code3 sky130_fd_sc_hd__buf_4
-Xshifter3 dvdd avdd 0 hold code3 en3 en_b3 level_shifter
-Vcode4 code_source4 0 dc {dvdd}
-Rcode4 code_source4 code_in4 50
-Xbuffer4 code_in4 0 0 dvdd dvdd code4 sky130_fd_sc_hd__buf_4
-Xshifter4 dvdd avdd 0 hold code4 en4 en_b4 level_shifter
-Vcode5 code_source5 0 dc {dvdd}
-Rcode5 code_source5 code_in5 50
-Xbuffer5 code_in5 0 0 dvdd dvdd code5 sky130_fd_sc_hd__buf_4
-Xshifter5 dvdd avdd 0 hold code5 en5 en_b5 level_shifter
-Vcode6 code_source6 0 dc {dvdd}
-Rcode6 code_source6 code_in6 50
-Xbuffer6 code_in6 0 0 dvdd dvdd code6 sky130_fd_sc_hd__buf_4
-Xshifter6 dvdd avdd 0 hold code6 en6 en_b6 level_shifter
-Vcode7 code_source7 0 dc {dvdd}
-Rcode7 code_source7 code_in7 50
-Xbuffer7 code_in7 0 0 dvdd dvdd code7 sky130_fd_sc_hd__buf_4
-Xshifter7 dvdd avdd 0 hold code7 en7 en_b7 level_shifter
-Vcal_sel cal_source 0 dc 0
-Rcal_sel cal_source cal_in 50
-Xbuffer_cal cal_in 0 0 dvdd dvdd cal_code sky130_fd_sc_hd__buf_4
-Xshifter_cal dvdd avdd 0 hold cal_code cal_sel cal_sel_b level_shifter
-
-* array
-Xarray avdd 0 vref_sink pbias en0 en1 en2 en3 en4 en5 en6 en7
-+ en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isink cal sink_array
-
-* calibration node at its bench level through 2.5 kOhm
-Rcal cal cal_level 2.5k
-Vcal_level cal_level 0 2.5
-
-* electrode model; the inductor only sets the DC point of a running pulse
-Velectrode isink electrode dc 0
-Rseries electrode double_layer 400
-Cdouble_layer double_layer electrode_return 1u
-Rcharge_transfer double_layer electrode_return 1meg
-Ldc_point double_layer electrode_return 1k
-Vreturn electrode_return 0 2.25
-
-* Voltage and current injection at every pass gate strap (Middlebrook's
-* double injection), so the loop keeps its own loading on both sides.
-Vinject0 xarray.pass_gate_out0 xarray.gate_out0 dc 0 ac 0
-Iinject0 0 xarray.gate_out0 dc 0 ac 0
-Vinject1 xarray.pass_gate_out1 xarray.gate_out1 dc 0 ac 0
-Iinject1 0 xarray.gate_out1 dc 0 ac 0
-Vinject2 xarray.pass_gate_out2 xarray.gate_out2 dc 0 ac 0
-Iinject2 0 xarray.gate_out2 dc 0 ac 0
-Vinject3 xarray.pass_gate_out3 xarray.gate_out3 dc 0 ac 0
-Iinject3 0 xarray.gate_out3 dc 0 ac 0
-Vinject4 xarray.pass_gate_out4 xarray.gate_out4 dc 0 ac 0
-Iinject4 0 xarray.gate_out4 dc 0 ac 0
-Vinject5 xarray.pass_gate_out5 xarray.gate_out5 dc 0 ac 0
-Iinject5 0 xarray.gate_out5 dc 0 ac 0
-Vinject6 xarray.pass_gate_out6 xarray.gate_out6 dc 0 ac 0
-Iinject6 0 xarray.gate_out6 dc 0 ac 0
-Vinject7 xarray.pass_gate_out7 xarray.gate_out7 dc 0 ac 0
-Iinject7 0 xarray.gate_out7 dc 0 ac 0
+* Voltage and current injection at every pass-gate strap (double injection), so each
+* loop keeps its own loading on both sides. The voltage source shorts the strap.
+Vinject_out0 xsink.pass_gate_out0 xsink.gate_out0 dc 0 ac 0
+Iinject_out0 0 xsink.gate_out0 dc 0 ac 0
+Vinject_out1 xsink.pass_gate_out1 xsink.gate_out1 dc 0 ac 0
+Iinject_out1 0 xsink.gate_out1 dc 0 ac 0
+Vinject_out2 xsink.pass_gate_out2 xsink.gate_out2 dc 0 ac 0
+Iinject_out2 0 xsink.gate_out2 dc 0 ac 0
+Vinject_out3 xsink.pass_gate_out3 xsink.gate_out3 dc 0 ac 0
+Iinject_out3 0 xsink.gate_out3 dc 0 ac 0
+Vinject_out4 xsink.pass_gate_out4 xsink.gate_out4 dc 0 ac 0
+Iinject_out4 0 xsink.gate_out4 dc 0 ac 0
+Vinject_out5 xsink.pass_gate_out5 xsink.gate_out5 dc 0 ac 0
+Iinject_out5 0 xsink.gate_out5 dc 0 ac 0
+Vinject_out6 xsink.pass_gate_out6 xsink.gate_out6 dc 0 ac 0
+Iinject_out6 0 xsink.gate_out6 dc 0 ac 0
+Vinject_out7 xsink.pass_gate_out7 xsink.gate_out7 dc 0 ac 0
+Iinject_out7 0 xsink.gate_out7 dc 0 ac 0
+Vinject_cal0 xsink.pass_gate_cal0 xsink.gate_cal0 dc 0 ac 0
+Iinject_cal0 0 xsink.gate_cal0 dc 0 ac 0
+Vinject_cal1 xsink.pass_gate_cal1 xsink.gate_cal1 dc 0 ac 0
+Iinject_cal1 0 xsink.gate_cal1 dc 0 ac 0
+Vinject_cal2 xsink.pass_gate_cal2 xsink.gate_cal2 dc 0 ac 0
+Iinject_cal2 0 xsink.gate_cal2 dc 0 ac 0
+Vinject_cal3 xsink.pass_gate_cal3 xsink.gate_cal3 dc 0 ac 0
+Iinject_cal3 0 xsink.gate_cal3 dc 0 ac 0
+Vinject_cal4 xsink.pass_gate_cal4 xsink.gate_cal4 dc 0 ac 0
+Iinject_cal4 0 xsink.gate_cal4 dc 0 ac 0
+Vinject_cal5 xsink.pass_gate_cal5 xsink.gate_cal5 dc 0 ac 0
+Iinject_cal5 0 xsink.gate_cal5 dc 0 ac 0
+Vinject_cal6 xsink.pass_gate_cal6 xsink.gate_cal6 dc 0 ac 0
+Iinject_cal6 0 xsink.gate_cal6 dc 0 ac 0
+Vinject_cal7 xsink.pass_gate_cal7 xsink.gate_cal7 dc 0 ac 0
+Iinject_cal7 0 xsink.gate_cal7 dc 0 ac 0
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* two injections per branch, one at a time
-alter @vinject0[acmag] = 1
-ac dec 20 1k 1g
-alter @vinject0[acmag] = 0
-let voltage_gain = -v(xarray.gate_out0)/v(xarray.pass_gate_out0)
-alter @iinject0[acmag] = 1
-ac dec 20 1k 1g
-alter @iinject0[acmag] = 0
-let forward = -i(vinject0)
-let current_gain = (1 - forward)/forward
-let loop0 = (ac1.voltage_gain*current_gain - 1)/(ac1.voltage_gain + current_gain + 2)
-alter @vinject1[acmag] = 1
-ac dec 20 1k 1g
-alter @vinject1[acmag] = 0
-let voltage_gain = -v(xarray.gate_out1)/v(xarray.pass_gate_out1)
-alter @iinject1[acmag] = 1
-ac dec 20 1k 1g
-alter @iinject1[acmag] = 0
-let forward = -i(vinject1)
-let current_gain = (1 - forward)/forward
-let loop1 = (ac3.voltage_gain*current_gain - 1)/(ac3.voltage_gain + current_gain + 2)
-alter @vinject2[acmag] = 1
-ac dec 20 1k 1g
-alter @vinject2[acmag] = 0
-let voltage_gain = -v(xarray.gate_out2)/v(xarray.pass_gate_out2)
-alter @iinject2[acmag] = 1
-ac dec 20 1k 1g
-alter @iinject2[acmag] = 0
-let forward = -i(vinject2)
-let current_gain = (1 - forward)/forward
-let loop2 = (ac5.voltage_gain*current_gain - 1)/(ac5.voltage_gain + current_gain + 2)
-alter @vinject3[acmag] = 1
-ac dec 20 1k 1g
-alter @vinject3[acmag] = 0
-let voltage_gain = -v(xarray.gate_out3)/v(xarray.pass_gate_out3)
-alter @iinject3[acmag] = 1
-ac dec 20 1k 1g
-alter @iinject3[acmag] = 0
-let forward = -i(vinject3)
-let current_gain = (1 - forward)/forward
-let loop3 = (ac7.voltage_gain*current_gain - 1)/(ac7.voltage_gain + current_gain + 2)
-alter @vinject4[acmag] = 1
-ac dec 20 1k 1g
-alter @vinject4[acmag] = 0
-let voltage_gain = -v(xarray.gate_out4)/v(xarray.pass_gate_out4)
-alter @iinject4[acmag] = 1
-ac dec 20 1k 1g
-alter @iinject4[acmag] = 0
-let forward = -i(vinject4)
-let current_gain = (1 - forward)/forward
-let loop4 = (ac9.voltage_gain*current_gain - 1)/(ac9.voltage_gain + current_gain + 2)
-alter @vinject5[acmag] = 1
-ac dec 20 1k 1g
-alter @vinject5[acmag] = 0
-let voltage_gain = -v(xarray.gate_out5)/v(xarray.pass_gate_out5)
-alter @iinject5[acmag] = 1
-ac dec 20 1k 1g
-alter @iinject5[acmag] = 0
-let forward = -i(vinject5)
-let current_gain = (1 - forward)/forward
-let loop5 = (ac11.voltage_gain*current_gain - 1)/(ac11.voltage_gain + current_gain + 2)
-alter @vinject6[acmag] = 1
-ac dec 20 1k 1g
-alter @vinject6[acmag] = 0
-let voltage_gain = -v(xarray.gate_out6)/v(xarray.pass_gate_out6)
-alter @iinject6[acmag] = 1
-ac dec 20 1k 1g
-alter @iinject6[acmag] = 0
-let forward = -i(vinject6)
-let current_gain = (1 - forward)/forward
-let loop6 = (ac13.voltage_gain*current_gain - 1)/(ac13.voltage_gain + current_gain + 2)
-alter @vinject7[acmag] = 1
-ac dec 20 1k 1g
-alter @vinject7[acmag] = 0
-let voltage_gain = -v(xarray.gate_out7)/v(xarray.pass_gate_out7)
-alter @iinject7[acmag] = 1
-ac dec 20 1k 1g
-alter @iinject7[acmag] = 0
-let forward = -i(vinject7)
-let current_gain = (1 - forward)/forward
-let loop7 = (ac15.voltage_gain*current_gain - 1)/(ac15.voltage_gain + current_gain + 2)
+* Deselect the transient operating point, so a start that Newton, gmin and source
+* stepping cannot solve fails the run instead of returning an unsettled state.
+optran 1 1 1 0 10u 0
 
-* gather the loop gains in the last plot and write them for the margin script
-let loop0 = ac2.loop0
-let loop0_re = real(loop0)
-let loop0_im = imag(loop0)
-let loop1 = ac4.loop1
-let loop1_re = real(loop1)
-let loop1_im = imag(loop1)
-let loop2 = ac6.loop2
-let loop2_re = real(loop2)
-let loop2_im = imag(loop2)
-let loop3 = ac8.loop3
-let loop3_re = real(loop3)
-let loop3_im = imag(loop3)
-let loop4 = ac10.loop4
-let loop4_re = real(loop4)
-let loop4_im = imag(loop4)
-let loop5 = ac12.loop5
-let loop5_re = real(loop5)
-let loop5_im = imag(loop5)
-let loop6 = ac14.loop6
-let loop6_re = real(loop6)
-let loop6_im = imag(loop6)
-let loop7_re = real(loop7)
-let loop7_im = imag(loop7)
-wrdata sink_loop_gain.txt loop0_re loop0_im loop1_re loop1_im loop2_re loop2_im loop3_re loop3_im loop4_re loop4_im loop5_re loop5_im loop6_re loop6_im loop7_re loop7_im
+* operating point and logic level
+op
+setplot const
+let level = op1.v(dvdd)
+let gain_re = vector(1)
+let gain_im = vector(1)
+foreach k 0 1 2 3 4 5 6 7
+  let re_out$k = vector(1)
+  let im_out$k = vector(1)
+  let re_cal$k = vector(1)
+  let im_cal$k = vector(1)
+end
+setplot op1
+
+* output loops, source array off
+alter vsource_code dc = 0
+foreach k 0 1 2 3 4 5 6 7
+  alter vinject_out$k ac = 1
+  ac dec 10 1k 1g
+  let voltage_gain = -v(xsink.gate_out$k)/v(xsink.pass_gate_out$k)
+  let const.gain_re = real(voltage_gain)
+  let const.gain_im = imag(voltage_gain)
+  alter vinject_out$k ac = 0
+  alter iinject_out$k ac = 1
+  ac dec 10 1k 1g
+  let forward = -i(vinject_out$k)
+  let current_gain = (1 - forward)/forward
+  let gain = const.gain_re + j(const.gain_im)
+  let loop = (gain*current_gain - 1)/(gain + current_gain + 2)
+  let const.re_out$k = real(loop)
+  let const.im_out$k = imag(loop)
+  alter iinject_out$k ac = 0
+end
+
+* calibration loops, both arrays at full scale into the calibration node
+let level = const.level
+alter vsource_code dc = $&level
+alter vsink_cal dc = $&level
+alter vsource_cal dc = $&level
+foreach k 0 1 2 3 4 5 6 7
+  alter vinject_cal$k ac = 1
+  ac dec 10 1k 1g
+  let voltage_gain = -v(xsink.gate_cal$k)/v(xsink.pass_gate_cal$k)
+  let const.gain_re = real(voltage_gain)
+  let const.gain_im = imag(voltage_gain)
+  alter vinject_cal$k ac = 0
+  alter iinject_cal$k ac = 1
+  ac dec 10 1k 1g
+  let forward = -i(vinject_cal$k)
+  let current_gain = (1 - forward)/forward
+  let gain = const.gain_re + j(const.gain_im)
+  let loop = (gain*current_gain - 1)/(gain + current_gain + 2)
+  let const.re_cal$k = real(loop)
+  let const.im_cal$k = imag(loop)
+  alter iinject_cal$k ac = 0
+end
+
+* gather the loop gains with the last frequency scale for the margin script
+* Add a zero from this plot, so every column takes its frequency scale.
+let zero = v(isink)*0
+foreach k 0 1 2 3 4 5 6 7
+  let real_out$k = real(zero + const.re_out$k)
+  let imag_out$k = real(zero + const.im_out$k)
+  let real_cal$k = real(zero + const.re_cal$k)
+  let imag_cal$k = real(zero + const.im_cal$k)
+end
+wrdata sink_loop_gain.txt real_out0 imag_out0 real_out1 imag_out1 real_out2 imag_out2 real_out3 imag_out3 real_out4 imag_out4 real_out5 imag_out5 real_out6 imag_out6 real_out7 imag_out7 real_cal0 imag_cal0 real_cal1 imag_cal1 real_cal2 imag_cal2 real_cal3 imag_cal3 real_cal4 imag_cal4 real_cal5 imag_cal5 real_cal6 imag_cal6 real_cal7 imag_cal7
 .endc
 
 .end

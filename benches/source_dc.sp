@@ -45,11 +45,7 @@ Vtrim4 trim4 0 0
 Vtrim5 trim5 0 {dvdd}
 
 * buffers and shifters to vh
-.subckt control_path dvdd vh hold level out out_b
-Rsource level drive 50
-Xbuf drive 0 0 dvdd dvdd buffered sky130_fd_sc_hd__buf_4
-Xshift dvdd vh 0 hold buffered out out_b level_shifter
-.ends control_path
+.include control_path.inc
 Xpath0 dvdd vh hold code0 en0 en_b0 control_path
 Xpath1 dvdd vh hold code1 en1 en_b1 control_path
 Xpath2 dvdd vh hold code2 en2 en_b2 control_path
@@ -71,8 +67,10 @@ Xreference avdd vh 0 iref t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vref_sink vr
 Xsource vh 0 vref_source nbias en0 en1 en2 en3 en4 en5 en6 en7
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isrc cal source_array
 
-* output at VH - 2.5 V through the codes, then VH - 0.8 V and VH - 4.5 V at full scale
-Visrc isrc 0 pwl(0 {vh-2.5} {258*hold} {vh-2.5} {258*hold+1u} {vh-0.8} {260*hold} {vh-0.8} {260*hold+1u} {vh-4.5})
+* output at VH - 2.5 V through the codes, then five levels from VH - 0.8 V to VH - 4.5 V at full scale
+Visrc isrc 0 pwl(0 {vh-2.5} {258*hold} {vh-2.5} {258*hold+1u} {vh-0.8} {260*hold} {vh-0.8} {260*hold+1u} {vh-1.5}
++ {262*hold} {vh-1.5} {262*hold+1u} {vh-2.5} {264*hold} {vh-2.5} {264*hold+1u} {vh-3.5} {266*hold} {vh-3.5}
++ {266*hold+1u} {vh-4.5})
 
 * calibration node at the bench level
 Vcal cal 0 2.5
@@ -81,7 +79,7 @@ Vcal cal 0 2.5
 
 * Use gear, because trapezoidal integration rings at the largest step on settled codes.
 .option method=gear bypass=1 itl4=20 trtol=15
-.tran 100n {262*hold} 0 {hold/10}
+.tran 100n {268*hold} 0 {hold/10}
 
 .control
 set wr_singlescale
@@ -103,7 +101,7 @@ let drift = vector(256)
 setplot $sweep
 let output = i(visrc)
 let supply = i(vvh)
-let per = floor((length(time) - 1)/262)
+let per = floor((length(time) - 1)/268)
 
 * reference and vh current at code 0
 let last = per - 1
@@ -126,25 +124,25 @@ while index < 256
   let index = index + 1
 end
 
-* full scale at VH - 2.5 V and compliance from VH - 0.8 V to VH - 4.5 V
+* full scale at VH - 2.5 V, and compliance over five levels from VH - 0.8 V to VH - 4.5 V
 let last = 258*per - 1
 let fs_ma = 1e3*output[last]
-let fs_drift = output[last] - output[last - floor(per/4)]
-let last = 260*per - 1
-let near_ma = 1e3*output[last]
-let near_drift = output[last] - output[last - floor(per/4)]
-let last = 262*per - 1
-let far_ma = 1e3*output[last]
-let far_drift = output[last] - output[last - floor(per/4)]
-let compliance_signed_pct = 100*(far_ma - near_ma)/near_ma
-let compliance_pct = abs(compliance_signed_pct)
+let ends = vector(6)
+let levels = vector(5)
+let ends[0] = output[last] - output[last - floor(per/4)]
+let step = 0
+while step < 5
+  let last = (260 + 2*step)*per - 1
+  let levels[step] = output[last]
+  let ends[step + 1] = output[last] - output[last - floor(per/4)]
+  let step = step + 1
+end
+let near_ma = 1e3*levels[0]
+let far_ma = 1e3*levels[4]
+let compliance_pct = 100*(vecmax(levels) - vecmin(levels))/vecmin(levels)
 
 * Fail on any hold that was still moving, so an unsettled code never reaches the data.
 let lsb = (const.amps[255] - const.amps[0])/255
-let ends = vector(3)
-let ends[0] = fs_drift
-let ends[1] = near_drift
-let ends[2] = far_drift
 let settle_drift_lsb = vecmax(abs(const.drift))/lsb
 let output_drift_lsb = vecmax(abs(ends))/lsb
 print settle_drift_lsb output_drift_lsb
@@ -152,7 +150,7 @@ if settle_drift_lsb > 0.02 | output_drift_lsb > 0.02
   echo "Error: a hold ended before the output current settled"
 else
   print fs_ma near_ma far_ma
-  print compliance_pct compliance_signed_pct
+  print compliance_pct
 
   * write codes for the DNL script
   setplot new

@@ -1,209 +1,116 @@
-Source array loop-gain testbench
+Source array branch loops, broken at each output and calibration pass gate
+.include loop_setup.inc
 
-* supplies
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vvh vh 0 {vh}
-Vhold hold 0 0
-
-* reference current with a finite source impedance
-Iiref avdd iref 10u
-Riref avdd iref 100Meg
-
-* trim at mid-range (32), output path selected
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 0
-Vtrim5 trim5 0 {dvdd}
-Vcalsel calsel 0 0
-Vcal cal 0 2.5
-
-* every branch on
-Vcode0 code0 0 {dvdd}
-Vcode1 code1 0 {dvdd}
-Vcode2 code2 0 {dvdd}
-Vcode3 code3 0 {dvdd}
-Vcode4 code4 0 {dvdd}
-Vcode5 code5 0 {dvdd}
-Vcode6 code6 0 {dvdd}
-Vcode7 code7 0 {dvdd}
-
-* buffers and shifters to vh
-.subckt control_path dvdd vh hold level out out_b
-Rsource level drive 50
-Xbuf drive 0 0 dvdd dvdd buffered sky130_fd_sc_hd__buf_4
-Xshift dvdd vh 0 hold buffered out out_b level_shifter
-.ends control_path
-Xpath0 dvdd vh hold code0 en0 en_b0 control_path
-Xpath1 dvdd vh hold code1 en1 en_b1 control_path
-Xpath2 dvdd vh hold code2 en2 en_b2 control_path
-Xpath3 dvdd vh hold code3 en3 en_b3 control_path
-Xpath4 dvdd vh hold code4 en4 en_b4 control_path
-Xpath5 dvdd vh hold code5 en5 en_b5 control_path
-Xpath6 dvdd vh hold code6 en6 en_b6 control_path
-Xpath7 dvdd vh hold code7 en7 en_b7 control_path
-Xpathcal dvdd vh hold calsel cal_sel cal_sel_b control_path
-Xpatht0 dvdd vh hold trim0 t0 tb0 control_path
-Xpatht1 dvdd vh hold trim1 t1 tb1 control_path
-Xpatht2 dvdd vh hold trim2 t2 tb2 control_path
-Xpatht3 dvdd vh hold trim3 t3 tb3 control_path
-Xpatht4 dvdd vh hold trim4 t4 tb4 control_path
-Xpatht5 dvdd vh hold trim5 t5 tb5 control_path
-
-* reference and array
-Xreference avdd vh 0 iref t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vref_sink vref_source pbias nbias ihalf reference
-Xsource vh 0 vref_source nbias en0 en1 en2 en3 en4 en5 en6 en7
-+ en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isrc_array cal source_array
-
-* electrode model returned to 2.25 V
-* The inductor holds Cdl at the return for the operating point, as at the start of a
-* pulse, and is open at every analysed frequency.
-Vmeas isrc_array isrc 0
-Relectrode isrc electrode 400
-Cdl electrode return 1u
-Rct electrode return 1Meg
-Lhold electrode return 1e6
-Vreturn return 0 2.25
-
-* loop breaks at every output pass gate (Tian's method)
-* The array's gate strap is opened below and a probe source takes its place; the
-* current source injects at the pass-gate side.
-Vprobe0 xsource.po0 xsource.go0 dc 0 ac 0
-Iinject0 0 xsource.po0 dc 0 ac 0
-Vprobe1 xsource.po1 xsource.go1 dc 0 ac 0
-Iinject1 0 xsource.po1 dc 0 ac 0
-Vprobe2 xsource.po2 xsource.go2 dc 0 ac 0
-Iinject2 0 xsource.po2 dc 0 ac 0
-Vprobe3 xsource.po3 xsource.go3 dc 0 ac 0
-Iinject3 0 xsource.po3 dc 0 ac 0
-Vprobe4 xsource.po4 xsource.go4 dc 0 ac 0
-Iinject4 0 xsource.po4 dc 0 ac 0
-Vprobe5 xsource.po5 xsource.go5 dc 0 ac 0
-Iinject5 0 xsource.po5 dc 0 ac 0
-Vprobe6 xsource.po6 xsource.go6 dc 0 ac 0
-Iinject6 0 xsource.po6 dc 0 ac 0
-Vprobe7 xsource.po7 xsource.go7 dc 0 ac 0
-Iinject7 0 xsource.po7 dc 0 ac 0
+* Voltage and current injection at every pass-gate strap (double injection), so each
+* loop keeps its own loading on both sides. The voltage source shorts the strap.
+Vinject_out0 xsource.po0 xsource.go0 dc 0 ac 0
+Iinject_out0 0 xsource.go0 dc 0 ac 0
+Vinject_out1 xsource.po1 xsource.go1 dc 0 ac 0
+Iinject_out1 0 xsource.go1 dc 0 ac 0
+Vinject_out2 xsource.po2 xsource.go2 dc 0 ac 0
+Iinject_out2 0 xsource.go2 dc 0 ac 0
+Vinject_out3 xsource.po3 xsource.go3 dc 0 ac 0
+Iinject_out3 0 xsource.go3 dc 0 ac 0
+Vinject_out4 xsource.po4 xsource.go4 dc 0 ac 0
+Iinject_out4 0 xsource.go4 dc 0 ac 0
+Vinject_out5 xsource.po5 xsource.go5 dc 0 ac 0
+Iinject_out5 0 xsource.go5 dc 0 ac 0
+Vinject_out6 xsource.po6 xsource.go6 dc 0 ac 0
+Iinject_out6 0 xsource.go6 dc 0 ac 0
+Vinject_out7 xsource.po7 xsource.go7 dc 0 ac 0
+Iinject_out7 0 xsource.go7 dc 0 ac 0
+Vinject_cal0 xsource.pc0 xsource.gc0 dc 0 ac 0
+Iinject_cal0 0 xsource.gc0 dc 0 ac 0
+Vinject_cal1 xsource.pc1 xsource.gc1 dc 0 ac 0
+Iinject_cal1 0 xsource.gc1 dc 0 ac 0
+Vinject_cal2 xsource.pc2 xsource.gc2 dc 0 ac 0
+Iinject_cal2 0 xsource.gc2 dc 0 ac 0
+Vinject_cal3 xsource.pc3 xsource.gc3 dc 0 ac 0
+Iinject_cal3 0 xsource.gc3 dc 0 ac 0
+Vinject_cal4 xsource.pc4 xsource.gc4 dc 0 ac 0
+Iinject_cal4 0 xsource.gc4 dc 0 ac 0
+Vinject_cal5 xsource.pc5 xsource.gc5 dc 0 ac 0
+Iinject_cal5 0 xsource.gc5 dc 0 ac 0
+Vinject_cal6 xsource.pc6 xsource.gc6 dc 0 ac 0
+Iinject_cal6 0 xsource.gc6 dc 0 ac 0
+Vinject_cal7 xsource.pc7 xsource.gc7 dc 0 ac 0
+Iinject_cal7 0 xsource.gc7 dc 0 ac 0
 
 .control
 set wr_singlescale
 set wr_vecnames
-alter @r.xsource.rgo0[resistance] = 1e12
-alter @r.xsource.rgo1[resistance] = 1e12
-alter @r.xsource.rgo2[resistance] = 1e12
-alter @r.xsource.rgo3[resistance] = 1e12
-alter @r.xsource.rgo4[resistance] = 1e12
-alter @r.xsource.rgo5[resistance] = 1e12
-alter @r.xsource.rgo6[resistance] = 1e12
-alter @r.xsource.rgo7[resistance] = 1e12
 
-* branch 0
-alter vprobe0 ac = 1
-ac dec 10 1k 1g
-let ratio_v = -v(xsource.go0)/v(xsource.po0)
-alter vprobe0 ac = 0
-alter iinject0 ac = 1
-ac dec 10 1k 1g
-let ratio_i = i(vprobe0)/(1 - i(vprobe0))
-let tv = ac1.ratio_v
-let t0 = (tv*ratio_i - 1)/(2 + tv + ratio_i)
-alter iinject0 ac = 0
+* Deselect the transient operating point, so a start that Newton, gmin and source
+* stepping cannot solve fails the run instead of returning an unsettled state.
+optran 1 1 1 0 10u 0
 
-* branch 1
-alter vprobe1 ac = 1
-ac dec 10 1k 1g
-let ratio_v = -v(xsource.go1)/v(xsource.po1)
-alter vprobe1 ac = 0
-alter iinject1 ac = 1
-ac dec 10 1k 1g
-let ratio_i = i(vprobe1)/(1 - i(vprobe1))
-let tv = ac3.ratio_v
-let t1 = (tv*ratio_i - 1)/(2 + tv + ratio_i)
-alter iinject1 ac = 0
+* operating point and logic level
+op
+setplot const
+let level = op1.v(dvdd)
+let gain_re = vector(1)
+let gain_im = vector(1)
+foreach k 0 1 2 3 4 5 6 7
+  let re_out$k = vector(1)
+  let im_out$k = vector(1)
+  let re_cal$k = vector(1)
+  let im_cal$k = vector(1)
+end
+setplot op1
 
-* branch 2
-alter vprobe2 ac = 1
-ac dec 10 1k 1g
-let ratio_v = -v(xsource.go2)/v(xsource.po2)
-alter vprobe2 ac = 0
-alter iinject2 ac = 1
-ac dec 10 1k 1g
-let ratio_i = i(vprobe2)/(1 - i(vprobe2))
-let tv = ac5.ratio_v
-let t2 = (tv*ratio_i - 1)/(2 + tv + ratio_i)
-alter iinject2 ac = 0
+* output loops, sink array off
+alter vsink_code dc = 0
+foreach k 0 1 2 3 4 5 6 7
+  alter vinject_out$k ac = 1
+  ac dec 10 1k 1g
+  let voltage_gain = -v(xsource.go$k)/v(xsource.po$k)
+  let const.gain_re = real(voltage_gain)
+  let const.gain_im = imag(voltage_gain)
+  alter vinject_out$k ac = 0
+  alter iinject_out$k ac = 1
+  ac dec 10 1k 1g
+  let forward = -i(vinject_out$k)
+  let current_gain = (1 - forward)/forward
+  let gain = const.gain_re + j(const.gain_im)
+  let loop = (gain*current_gain - 1)/(gain + current_gain + 2)
+  let const.re_out$k = real(loop)
+  let const.im_out$k = imag(loop)
+  alter iinject_out$k ac = 0
+end
 
-* branch 3
-alter vprobe3 ac = 1
-ac dec 10 1k 1g
-let ratio_v = -v(xsource.go3)/v(xsource.po3)
-alter vprobe3 ac = 0
-alter iinject3 ac = 1
-ac dec 10 1k 1g
-let ratio_i = i(vprobe3)/(1 - i(vprobe3))
-let tv = ac7.ratio_v
-let t3 = (tv*ratio_i - 1)/(2 + tv + ratio_i)
-alter iinject3 ac = 0
+* calibration loops, both arrays at full scale into the calibration node
+let level = const.level
+alter vsink_code dc = $&level
+alter vsink_cal dc = $&level
+alter vsource_cal dc = $&level
+foreach k 0 1 2 3 4 5 6 7
+  alter vinject_cal$k ac = 1
+  ac dec 10 1k 1g
+  let voltage_gain = -v(xsource.gc$k)/v(xsource.pc$k)
+  let const.gain_re = real(voltage_gain)
+  let const.gain_im = imag(voltage_gain)
+  alter vinject_cal$k ac = 0
+  alter iinject_cal$k ac = 1
+  ac dec 10 1k 1g
+  let forward = -i(vinject_cal$k)
+  let current_gain = (1 - forward)/forward
+  let gain = const.gain_re + j(const.gain_im)
+  let loop = (gain*current_gain - 1)/(gain + current_gain + 2)
+  let const.re_cal$k = real(loop)
+  let const.im_cal$k = imag(loop)
+  alter iinject_cal$k ac = 0
+end
 
-* branch 4
-alter vprobe4 ac = 1
-ac dec 10 1k 1g
-let ratio_v = -v(xsource.go4)/v(xsource.po4)
-alter vprobe4 ac = 0
-alter iinject4 ac = 1
-ac dec 10 1k 1g
-let ratio_i = i(vprobe4)/(1 - i(vprobe4))
-let tv = ac9.ratio_v
-let t4 = (tv*ratio_i - 1)/(2 + tv + ratio_i)
-alter iinject4 ac = 0
-
-* branch 5
-alter vprobe5 ac = 1
-ac dec 10 1k 1g
-let ratio_v = -v(xsource.go5)/v(xsource.po5)
-alter vprobe5 ac = 0
-alter iinject5 ac = 1
-ac dec 10 1k 1g
-let ratio_i = i(vprobe5)/(1 - i(vprobe5))
-let tv = ac11.ratio_v
-let t5 = (tv*ratio_i - 1)/(2 + tv + ratio_i)
-alter iinject5 ac = 0
-
-* branch 6
-alter vprobe6 ac = 1
-ac dec 10 1k 1g
-let ratio_v = -v(xsource.go6)/v(xsource.po6)
-alter vprobe6 ac = 0
-alter iinject6 ac = 1
-ac dec 10 1k 1g
-let ratio_i = i(vprobe6)/(1 - i(vprobe6))
-let tv = ac13.ratio_v
-let t6 = (tv*ratio_i - 1)/(2 + tv + ratio_i)
-alter iinject6 ac = 0
-
-* branch 7
-alter vprobe7 ac = 1
-ac dec 10 1k 1g
-let ratio_v = -v(xsource.go7)/v(xsource.po7)
-alter vprobe7 ac = 0
-alter iinject7 ac = 1
-ac dec 10 1k 1g
-let ratio_i = i(vprobe7)/(1 - i(vprobe7))
-let tv = ac15.ratio_v
-let t7 = (tv*ratio_i - 1)/(2 + tv + ratio_i)
-alter iinject7 ac = 0
-
-setplot ac2
-let t1 = ac4.t1
-let t2 = ac6.t2
-let t3 = ac8.t3
-let t4 = ac10.t4
-let t5 = ac12.t5
-let t6 = ac14.t6
-let t7 = ac16.t7
-wrdata source_loop_gain.txt t0 t1 t2 t3 t4 t5 t6 t7
+* gather the loop gains with the last frequency scale for the margin script
+* Add a zero from this plot, so every column takes its frequency scale.
+let zero = v(isrc)*0
+foreach k 0 1 2 3 4 5 6 7
+  let real_out$k = real(zero + const.re_out$k)
+  let imag_out$k = real(zero + const.im_out$k)
+  let real_cal$k = real(zero + const.re_cal$k)
+  let imag_cal$k = real(zero + const.im_cal$k)
+end
+wrdata source_loop_gain.txt real_out0 imag_out0 real_out1 imag_out1 real_out2 imag_out2 real_out3 imag_out3 real_out4 imag_out4 real_out5 imag_out5 real_out6 imag_out6 real_out7 imag_out7 real_cal0 imag_cal0 real_cal1 imag_cal1 real_cal2 imag_cal2 real_cal3 imag_cal3 real_cal4 imag_cal4 real_cal5 imag_cal5 real_cal6 imag_cal6 real_cal7 imag_cal7
 .endc
 
 .end

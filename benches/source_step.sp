@@ -44,11 +44,7 @@ Vcode7 code7 0 pulse(0 {dvdd*bit7} 1u 1n 1n 3u 10u)
 Vstep step 0 pulse(0 {dvdd} 1u 1n 1n 3u 10u)
 
 * buffers and shifters to vh
-.subckt control_path dvdd vh hold level out out_b
-Rsource level drive 50
-Xbuf drive 0 0 dvdd dvdd buffered sky130_fd_sc_hd__buf_4
-Xshift dvdd vh 0 hold buffered out out_b level_shifter
-.ends control_path
+.include control_path.inc
 Xpath0 dvdd vh hold code0 en0 en_b0 control_path
 Xpath1 dvdd vh hold code1 en1 en_b1 control_path
 Xpath2 dvdd vh hold code2 en2 en_b2 control_path
@@ -77,7 +73,7 @@ Cdl electrode return 1u
 Rct electrode return 1Meg
 Vreturn return 0 2.25
 
-.save v(step) i(vmeas) v(isrc) v(vh)
+.save v(step) i(vmeas) v(isrc) v(vh) v(vref_source)
 .tran 2n 5u
 
 .control
@@ -88,7 +84,10 @@ meas tran isrc_peak_v max v(isrc)
 meas tran supply_vh find v(vh) at=4u
 let isrc_headroom_v = supply_vh - isrc_peak_v
 print isrc_headroom_v
-wrdata source_step_wave.txt v(step) i(vmeas)
+let control = v(step)
+let current = i(vmeas)
+let vref = v(vh) - v(vref_source)
+wrdata source_step_wave.txt control current vref
 .endc
 
 .end

@@ -22,11 +22,36 @@ Ravdd avdd_src avdd 1
 Rdvdd dvdd_src dvdd 1
 Rvh vh_src vh 1
 
-* loads of the hold and ok nets: shifter hold inputs and a logic reset pin
+* next stages: ten shifters on hold_avdd, fifteen on hold_vh, the control reset pin on supply_ok
 Xdut avdd vh dvdd 0 hold_avdd hold_vh supply_ok supply_monitor
-Cha hold_avdd 0 100f
-Chv hold_vh 0 100f
-Cok supply_ok 0 20f
+Xload_avdd0 dvdd avdd 0 hold_avdd 0 avdd_out0 avdd_out_b0 level_shifter
+Xload_avdd1 dvdd avdd 0 hold_avdd 0 avdd_out1 avdd_out_b1 level_shifter
+Xload_avdd2 dvdd avdd 0 hold_avdd 0 avdd_out2 avdd_out_b2 level_shifter
+Xload_avdd3 dvdd avdd 0 hold_avdd 0 avdd_out3 avdd_out_b3 level_shifter
+Xload_avdd4 dvdd avdd 0 hold_avdd 0 avdd_out4 avdd_out_b4 level_shifter
+Xload_avdd5 dvdd avdd 0 hold_avdd 0 avdd_out5 avdd_out_b5 level_shifter
+Xload_avdd6 dvdd avdd 0 hold_avdd 0 avdd_out6 avdd_out_b6 level_shifter
+Xload_avdd7 dvdd avdd 0 hold_avdd 0 avdd_out7 avdd_out_b7 level_shifter
+Xload_avdd8 dvdd avdd 0 hold_avdd 0 avdd_out8 avdd_out_b8 level_shifter
+Xload_avdd9 dvdd avdd 0 hold_avdd 0 avdd_out9 avdd_out_b9 level_shifter
+Xload_vh0 dvdd vh 0 hold_vh 0 vh_out0 vh_out_b0 level_shifter
+Xload_vh1 dvdd vh 0 hold_vh 0 vh_out1 vh_out_b1 level_shifter
+Xload_vh2 dvdd vh 0 hold_vh 0 vh_out2 vh_out_b2 level_shifter
+Xload_vh3 dvdd vh 0 hold_vh 0 vh_out3 vh_out_b3 level_shifter
+Xload_vh4 dvdd vh 0 hold_vh 0 vh_out4 vh_out_b4 level_shifter
+Xload_vh5 dvdd vh 0 hold_vh 0 vh_out5 vh_out_b5 level_shifter
+Xload_vh6 dvdd vh 0 hold_vh 0 vh_out6 vh_out_b6 level_shifter
+Xload_vh7 dvdd vh 0 hold_vh 0 vh_out7 vh_out_b7 level_shifter
+Xload_vh8 dvdd vh 0 hold_vh 0 vh_out8 vh_out_b8 level_shifter
+Xload_vh9 dvdd vh 0 hold_vh 0 vh_out9 vh_out_b9 level_shifter
+Xload_vh10 dvdd vh 0 hold_vh 0 vh_out10 vh_out_b10 level_shifter
+Xload_vh11 dvdd vh 0 hold_vh 0 vh_out11 vh_out_b11 level_shifter
+Xload_vh12 dvdd vh 0 hold_vh 0 vh_out12 vh_out_b12 level_shifter
+Xload_vh13 dvdd vh 0 hold_vh 0 vh_out13 vh_out_b13 level_shifter
+Xload_vh14 dvdd vh 0 hold_vh 0 vh_out14 vh_out_b14 level_shifter
+Xload_ok supply_ok 0 0 dvdd dvdd ok_buffered sky130_fd_sc_hd__buf_2
+Cwire_hold_avdd hold_avdd 0 50f
+Cwire_hold_vh hold_vh 0 80f
 
 .save v(avdd) v(dvdd) v(vh) v(hold_avdd) v(hold_vh) v(supply_ok) i(Vavdd) i(Vdvdd) i(Vvh)
 .tran 20n 1000u 0 50n

@@ -110,7 +110,10 @@ def settle(time, control, current, band=0.05):
     if tail and max(tail) - min(tail) > limit:
         inside_on = None
     inside_off = last_exit(time, current, off_index, len(time) - 1, lambda value: abs(value) > limit)
+    during = [value for t, value in zip(time, current) if on_edge <= t <= off_edge]
+    peak = max(during) if final > 0 else min(during)
     return {
+        "overshoot": max(peak / final - 1, 0.0),
         "on_s": (inside_on if inside_on is not None else off_edge) - on_edge,
         "on_settled": inside_on is not None,
         "off_s": (inside_off if inside_off is not None else time[-1]) - off_edge,
@@ -177,35 +180,67 @@ def run_dnl(path):
         show(name, figures[name])
 
 
+def kick(time, reference, edge, stop):
+    """Largest move of a reference level between an edge and stop, from its value at the edge."""
+    before = None
+    largest = 0.0
+    for t, value in zip(time, reference):
+        if t <= edge:
+            before = value
+        elif t <= stop and before is not None:
+            largest = max(largest, abs(value - before))
+    if before is None:
+        raise MeasureError("no reference sample before the on edge")
+    return largest
+
+
+def columns(path, wanted):
+    """Columns of a wrdata file by their header names."""
+    names, rows = read_table(path)
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in header {' '.join(names) or '(none)'}")
+    if len(names) != len(rows[0]):
+        raise MeasureError(f"{path}: {len(names)} names for {len(rows[0])} columns")
+    return [[row[names.index(name)] for row in rows] for name in wanted]
+
+
 def run_settle(path):
-    _, rows = read_table(path)
-    if len(rows[0]) < 3:
-        raise MeasureError(f"{path}: settle needs columns time, control, current")
-    figures = settle([row[0] for row in rows], [row[1] for row in rows], [row[-1] for row in rows])
+    time, control, current, reference = columns(path, ["time", "control", "current", "vref"])
+    figures = settle(time, control, current)
     show("on_us", figures["on_s"] * 1e6)
     show("off_us", figures["off_s"] * 1e6)
     show("final_ma", figures["final_a"] * 1e3)
+    show("overshoot_pct", figures["overshoot"] * 100)
+    show("vref_kick_mv", kick(time, reference, figures["on_edge_s"], figures["off_edge_s"]) * 1e3)
     show("on_settled", int(figures["on_settled"]))
     show("off_settled", int(figures["off_settled"]))
 
 
 def run_leak(path, *minimums):
-    _, rows = read_table(path)
+    names, rows = read_table(path)
     if not minimums:
-        raise MeasureError("leak needs the minimum of each supply")
-    count = len(minimums)
-    if len(rows[0]) < 1 + count + 1:
-        raise MeasureError(f"{path}: leak needs time, {count} supplies and at least one current")
-    time = [row[0] for row in rows]
-    supplies = [[row[1 + index] for row in rows] for index in range(count)]
-    currents = [[row[index] for row in rows] for index in range(1 + count, len(rows[0]))]
-    strict, settled = leakage(time, supplies, [float(value) for value in minimums], currents, 1e-6)
+        raise MeasureError("leak needs the minimum of each supply as NAME=VOLTS")
+    if len(names) != len(rows[0]):
+        raise MeasureError(f"{path}: {len(names)} names for {len(rows[0])} columns")
+    supplies, levels = [], []
+    for word in minimums:
+        name, _, value = word.partition("=")
+        found = [index for index, column in enumerate(names) if column in (name, f"v({name})")]
+        if not value or not found:
+            raise MeasureError(f"{path}: no supply column for '{word}'")
+        supplies.append([row[found[0]] for row in rows])
+        levels.append(float(value))
+    currents = [[row[index] for row in rows] for index, column in enumerate(names) if column.endswith("_current")]
+    if not currents:
+        raise MeasureError(f"{path}: no column named *_current")
+    strict, settled = leakage([row[0] for row in rows], supplies, levels, currents, 1e-6)
     show("leak_ua", settled * 1e6)
     show("leak_strict_ua", strict * 1e6)
 
 
 def run_margin(path):
-    _, rows = read_table(path)
+    names, rows = read_table(path)
     if len(rows[0]) < 3 or len(rows[0]) % 2 != 1:
         raise MeasureError(f"{path}: margin needs frequency and (real, imaginary) pairs")
     frequency = [row[0] for row in rows]
@@ -213,8 +248,11 @@ def run_margin(path):
     for branch in range((len(rows[0]) - 1) // 2):
         gain = [complex(row[1 + 2 * branch], row[2 + 2 * branch]) for row in rows]
         phase_margin, unity = margin(frequency, gain)
-        show(f"pm_b{branch}_deg", phase_margin)
-        show(f"ugf_b{branch}_mhz", unity / 1e6)
+        label = f"b{branch}"
+        if len(names) == len(rows[0]) and names[1 + 2 * branch].startswith("real_"):
+            label = names[1 + 2 * branch][len("real_"):]
+        show(f"pm_{label}_deg", phase_margin)
+        show(f"ugf_{label}_mhz", unity / 1e6)
         worst = phase_margin if worst is None else min(worst, phase_margin)
     show("phase_margin_deg", worst)
 

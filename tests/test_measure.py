@@ -263,3 +263,137 @@ def test_dnl_from_file_prints_figures(tmp_path):
     path = write(tmp_path / "codes.txt", ["index", "current"], [[code, value] for code, value in enumerate(ideal_codes())])
     output = subprocess.run([sys.executable, SCRIPT, "dnl", path], capture_output=True, text=True, check=True).stdout
     assert "dnl_min_lsb = " in output and "lsb_ua = 10" in output
+
+
+# file paths of the bench scripts
+
+def figures_of(output):
+    found = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name] = float(value)
+    return found
+
+
+def run_script(*arguments):
+    done = subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
+    return done.returncode, figures_of(done.stdout)
+
+
+def step_file(path, order, tau_on=0.2e-6, bump=0.0, kick=0.0, final=2.55e-3):
+    time, control, current = step_response(tau_on, 0.05e-6, final=final)
+    current = [value * (1 + (bump if 1.2e-6 < t < 1.3e-6 else 0)) for t, value in zip(time, current)]
+    vref = [0.2 + (kick if 1e-6 < t < 1.5e-6 else 0) for t in time]
+    columns = {"time": time, "control": control, "current": current, "vref": vref}
+    return write(path, order, [[columns[name][index] for name in order] for index in range(len(time))])
+
+
+def test_settle_file_known_answer(tmp_path):
+    path = step_file(tmp_path / "wave.txt", ["time", "control", "current", "vref"], kick=0.012)
+    code, found = run_script("settle", path)
+    assert code == 0
+    assert found["on_us"] == pytest.approx(0.2 * math.log(20), rel=0.02)
+    assert found["off_us"] == pytest.approx(0.05 * math.log(20), rel=0.05)
+    assert found["final_ma"] == pytest.approx(2.55, rel=1e-4)
+    assert found["vref_kick_mv"] == pytest.approx(12, rel=1e-6)
+    assert found["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_settle_file_doubles_with_time_constant(tmp_path):
+    _, fast = run_script("settle", step_file(tmp_path / "fast.txt", ["time", "control", "current", "vref"]))
+    _, slow = run_script("settle", step_file(tmp_path / "slow.txt", ["time", "control", "current", "vref"], tau_on=0.4e-6))
+    assert slow["on_us"] / fast["on_us"] == pytest.approx(2, rel=0.03)
+
+
+def test_settle_file_reads_columns_by_name(tmp_path):
+    _, straight = run_script("settle", step_file(tmp_path / "a.txt", ["time", "control", "current", "vref"]))
+    _, shuffled = run_script("settle", step_file(tmp_path / "b.txt", ["time", "vref", "current", "control"]))
+    assert shuffled["on_us"] == pytest.approx(straight["on_us"])
+    assert shuffled["final_ma"] == pytest.approx(2.55, rel=1e-4)
+
+
+def test_settle_file_overshoot_known_answer(tmp_path):
+    path = step_file(tmp_path / "wave.txt", ["time", "control", "current", "vref"], tau_on=0.01e-6, bump=0.1)
+    _, found = run_script("settle", path)
+    assert found["overshoot_pct"] == pytest.approx(10, rel=1e-3)
+
+
+def test_settle_file_negative_overshoot_known_answer(tmp_path):
+    path = step_file(tmp_path / "wave.txt", ["time", "control", "current", "vref"], tau_on=0.01e-6, bump=0.1, final=-1e-3)
+    _, found = run_script("settle", path)
+    assert found["overshoot_pct"] == pytest.approx(10, rel=1e-3)
+    assert found["final_ma"] == pytest.approx(-1, rel=1e-4)
+
+
+def test_settle_file_without_vref_fails(tmp_path):
+    path = write(tmp_path / "wave.txt", ["time", "control", "current"], [[0, 0, 0], [1e-6, 1.8, 1e-3]])
+    code, _ = run_script("settle", path)
+    assert code != 0
+
+
+def test_settle_file_nan_row_fails(tmp_path):
+    path = step_file(tmp_path / "wave.txt", ["time", "control", "current", "vref"])
+    lines = open(path).read().splitlines()
+    lines[500] = "5e-7 1.8 nan 0.2"
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    code, _ = run_script("settle", path)
+    assert code != 0
+
+
+SUPPLY_ORDER = ["time", "avdd", "dvdd", "vh", "source_current", "sink_current"]
+MINIMUMS = ["avdd=3.0", "dvdd=1.62", "vh=4.5"]
+
+
+def dropout_file(path, dropped, current_column, current_until, points=2001, end=20e-6):
+    nominal = {"avdd": 3.3, "dvdd": 1.8, "vh": 5.0}
+    rows = []
+    for index in range(points):
+        t = end * index / (points - 1)
+        low = 5e-6 <= t < 13e-6
+        row = {"time": t, "source_current": 0.1e-6, "sink_current": 0.1e-6}
+        for name, level in nominal.items():
+            row[name] = 0.5 * level if low and name == dropped else level
+        row[current_column] = 2.55e-3 if t < current_until else 0.3e-6
+        rows.append([row[name] for name in SUPPLY_ORDER])
+    return write(path, SUPPLY_ORDER, rows)
+
+
+@pytest.mark.parametrize("dropped", ["avdd", "dvdd", "vh"])
+@pytest.mark.parametrize("current_column", ["source_current", "sink_current"])
+def test_leak_file_each_supply_and_current(tmp_path, dropped, current_column):
+    late = dropout_file(tmp_path / "late.txt", dropped, current_column, 7e-6)
+    code, found = run_script("leak", late, *MINIMUMS)
+    assert code == 0
+    assert found["leak_ua"] == pytest.approx(2550)
+    prompt = dropout_file(tmp_path / "prompt.txt", dropped, current_column, 5.4e-6)
+    code, found = run_script("leak", prompt, *MINIMUMS)
+    assert code == 0
+    assert found["leak_ua"] == pytest.approx(0.3)
+    assert found["leak_strict_ua"] == pytest.approx(2550)
+
+
+def test_leak_file_unknown_supply_fails(tmp_path):
+    path = dropout_file(tmp_path / "supplies.txt", "avdd", "sink_current", 5.4e-6)
+    code, _ = run_script("leak", path, "avdd=3.0", "vio=1.0")
+    assert code != 0
+
+
+def test_leak_file_nan_row_fails(tmp_path):
+    path = dropout_file(tmp_path / "supplies.txt", "vh", "sink_current", 5.4e-6)
+    lines = open(path).read().splitlines()
+    lines[700] = "7e-6 3.3 1.8 nan 0 0"
+    (tmp_path / "supplies.txt").write_text("\n".join(lines) + "\n")
+    code, _ = run_script("leak", path, *MINIMUMS)
+    assert code != 0
+
+
+def test_dnl_file_known_answer(tmp_path):
+    currents = [LSB * code - (0.8 * LSB if code >= 128 else 0) for code in range(256)]
+    path = write(tmp_path / "codes.txt", ["index", "current"], [[code, value] for code, value in enumerate(currents)])
+    code, found = run_script("dnl", path)
+    expected = (LSB - 0.8 * LSB) / (LSB * (1 - 0.8 / 255)) - 1
+    assert code == 0
+    assert found["dnl_min_lsb"] == pytest.approx(expected, abs=1e-5)
+    assert found["dnl_min_code"] == 128
+    assert found["msb_error_lsb"] == pytest.approx(expected, abs=1e-5)
