@@ -47,7 +47,7 @@ Xdut avdd dvdd vh 0 iref vcal isink isrc
 .control
 set wr_singlescale
 set wr_vecnames
-save v(avdd) v(dvdd) v(vh) i(vprobe_src) i(vprobe_sink) v(done)
+save v(avdd) v(dvdd) v(vh) i(vprobe_src) i(vprobe_sink) v(done) v(sink_en7) v(src_en7)
 tran 5n 240u 0 100n
 
 * each dropout restarts the calibration, which had finished before it
@@ -62,6 +62,23 @@ meas tran done_again_dvdd find v(done) at=238u
 let recalibrated = (done_before_avdd gt vmid)*(done_after_avdd lt vmid)*(done_again_avdd gt vmid)
 let recalibrated = recalibrated + (done_before_dvdd gt vmid)*(done_after_dvdd lt vmid)*(done_again_dvdd gt vmid)
 print recalibrated
+
+* Count control outputs that did not follow their pins and supply_ok: in each phase,
+* during each dropout and during each recalibration, which drives every enable.
+compose checks values 60u 75u 100u 145u 155u 170u 205u 239u
+compose sink_expected values 1 0 1 0 0 0 1 0
+compose source_expected values 0 0 1 0 1 0 1 0
+let harness_errors = 0
+let index = 0
+while index < length(checks)
+  let moment = checks[index]
+  meas tran out_sink find v(sink_en7) at=$&moment
+  meas tran out_source find v(src_en7) at=$&moment
+  let harness_errors = harness_errors + ((out_sink gt vmid) ne sink_expected[index])
+  let harness_errors = harness_errors + ((out_source gt vmid) ne source_expected[index])
+  let index = index + 1
+end
+print harness_errors
 
 let source_current = i(vprobe_src)
 let sink_current = i(vprobe_sink)

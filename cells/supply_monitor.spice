@@ -141,5 +141,8 @@ XMdn2 sd1 oka sd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMdn3 sd2 okh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMdo1 supply_ok fail_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMdo2 supply_ok fail_low dvdd dvdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+* Hold supply_ok low while dvdd ramps. Below about 1 V at ss_cold neither output
+* device conducts, and the floating node rose to 0.58 V, two thirds of dvdd.
+XRok_low supply_ok vss vss sky130_fd_pr__res_high_po w=0.35 l=400
 
 .ends supply_monitor
