@@ -2,14 +2,15 @@
 
 CONFIG := signoff/initbalancedac.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 IVERILOG ?= iverilog
 
 RTL := rtl/initbalancedac_control.sv
 COSIM := benches/control_cosim.sv
 
-.PHONY: all setup rtl test system signoff crossings mismatch-record clean
+.PHONY: all setup rtl layout test system signoff crossings mismatch-record clean
 
-all: rtl
+all: rtl layout
 
 # Install the Python test runner; the EDA tools come with the machine image
 setup:
@@ -17,6 +18,7 @@ setup:
 	  || { echo "setup: ngspice, iverilog and signoff must be on PATH"; exit 1; }
 	@command -v patch >/dev/null || { apt-get update -q && apt-get install -y -q patch; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir pytest
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(KLAYOUT_PYTHON) -m pip install -q --no-cache-dir klayout
 
 # Control logic compiled for d_cosim
 rtl: build/control.vvp
@@ -25,15 +27,22 @@ build/control.vvp: $(RTL) $(COSIM)
 	@mkdir -p build
 	$(IVERILOG) -g2012 -Wall -o $@ $(COSIM) $(RTL)
 
+# Drawn sink array; the GDS and its picture are build products
+layout: build/gds/sink_array.gds
+
+build/gds/sink_array.gds: layout/sink_array.py
+	$(KLAYOUT_PYTHON) layout/sink_array.py --out build/gds
+
 test: setup rtl
 	$(PYTHON) -m pytest -v tests
 
 # Whole circuit at the typical corner, without the mismatch samples
-system: setup rtl
+system: setup rtl layout
 	signoff sim $(CONFIG) system --corner tt --samples 0
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/sink_array.toml
 
 # Shortest bench of each block at the corner crossings, outside CI; the log is kept in build/
 CROSSINGS := crossings/initbalancedac_crossings.toml

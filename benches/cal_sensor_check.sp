@@ -20,7 +20,7 @@ Xreference avdd vh 0 iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim
 Vsink_off sink_off 0 {vdd}
 Vsource_off source_off 0 {vh}
 Xsink avdd 0 vref_sink pbias 0 0 0 0 0 0 0 0
-+ sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off 0 isink cal sink_array
++ sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off 0 isink cal 0 sink_array
 Xsource vh 0 vref_source nbias 0 0 0 0 0 0 0 0
 + source_off source_off source_off source_off source_off source_off source_off source_off source_off 0 isrc cal source_array
 Vsink_output isink 0 2.25

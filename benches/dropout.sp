@@ -4,8 +4,8 @@ InitBalanceDAC supply dropouts during pulses
 
 * avdd lost in a cathodic phase, then dvdd dipped to 1.05 V in an anodic phase; 1.05 V
 * lies below the monitor's window and above the logic's input threshold
-Vavdd avdd 0 pwl(0 0 0.1u {vdd} 70u {vdd} 70.5u 0 80u 0 88u {vdd})
-Vdvdd dvdd 0 pwl(0 0 0.1u {dvdd} 165u {dvdd} 165.5u 1.05 175u 1.05 175.5u {dvdd})
+Vavdd avdd 0 pwl(0 0 1u {vdd} 70u {vdd} 70.5u 0 80u 0 88u {vdd})
+Vdvdd dvdd 0 pwl(0 0 1u {dvdd} 165u {dvdd} 165.5u 1.05 175u 1.05 175.5u {dvdd})
 Vvh vh 0 {vh}
 
 * bench levels
@@ -25,7 +25,7 @@ Vreturn return 0 2.25
 * Release reset from a bench level that does not follow dvdd, so only supply_ok
 * can reset the control. Code 255, a cathodic phase at 55 us and an anodic one at 150 us.
 Vclk clk_src 0 pulse(0 {dvdd} 0.5u 2n 2n 0.498u 1u)
-Vrst rst_src 0 pwl(0 0 1u 0 1.002u {dvdd})
+Vrst rst_src 0 pwl(0 0 2u 0 2.002u {dvdd})
 Vsink_on sink_on_src 0 pwl(0 0 55u 0 55.002u {dvdd} 115u {dvdd} 115.002u 0)
 Vsrc_on src_on_src 0 pwl(0 0 150u 0 150.002u {dvdd} 210u {dvdd} 210.002u 0)
 Vhigh high 0 {dvdd}

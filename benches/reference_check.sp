@@ -23,7 +23,7 @@ Vsink_off sink_off 0 0
 Vsink_off_b sink_off_b 0 {vdd}
 Xsink avdd 0 vref_sink pbias sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off
 + sink_off_b sink_off_b sink_off_b sink_off_b sink_off_b sink_off_b sink_off_b sink_off_b sink_off sink_off_b
-+ isink cal sink_array
++ isink cal 0 sink_array
 
 * source array at code 0, controls at their vh levels
 Vsource_off source_off 0 0

@@ -53,7 +53,7 @@ Xpath_cal dvdd avdd hold cal_code cal_sel cal_sel_b control_path
 
 * array
 Xarray avdd 0 vref_sink pbias en0 en1 en2 en3 en4 en5 en6 en7
-+ en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isink cal sink_array
++ en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isink cal hold sink_array
 
 * calibration node at its bench level through 2.5 kOhm
 Rcal cal cal_level 2.5k

@@ -67,7 +67,7 @@ Xreference avdd vh vss iref trim_hi0 trim_hi1 trim_hi2 trim_hi3 trim_hi4 trim_hi
 Xsensor avdd dvdd vss cal vcal cmp_clk_d half_on ihalf cmp pbias cal_sensor
 
 * arrays
-Xsink avdd vss vref_sink pbias sink_on0 sink_on1 sink_on2 sink_on3 sink_on4 sink_on5 sink_on6 sink_on7 sink_off0 sink_off1 sink_off2 sink_off3 sink_off4 sink_off5 sink_off6 sink_off7 sink_cal sink_cal_b isink cal sink_array
+Xsink avdd vss vref_sink pbias sink_on0 sink_on1 sink_on2 sink_on3 sink_on4 sink_on5 sink_on6 sink_on7 sink_off0 sink_off1 sink_off2 sink_off3 sink_off4 sink_off5 sink_off6 sink_off7 sink_cal sink_cal_b isink cal hold_vh sink_array
 Xsource vh vss vref_source nbias src_on0 src_on1 src_on2 src_on3 src_on4 src_on5 src_on6 src_on7 src_off0 src_off1 src_off2 src_off3 src_off4 src_off5 src_off6 src_off7 src_cal src_cal_b isrc cal source_array
 
 .ends initbalancedac

@@ -10,6 +10,14 @@ XMinput_cascode iref cascode input_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l
 * 256 um2 and 200 mV of degeneration: 0.2% copy sigma
 XMinput input_drain iref string_top vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=33 ps=33
 
+* iref clamp, three diodes in series
+* The input cascode takes its gate from avdd, so while avdd is missing nothing sinks Iref
+* and the pin ran away until the transient failed. The stack conducts only above about
+* 2.4 V, twice the pin's working level.
+XMclamp_iref1 iref iref clamp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+XMclamp_iref2 clamp1 clamp1 clamp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+XMclamp_iref3 clamp2 clamp2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+
 * fixed string, eight sense units
 XRstring0 string_top string1 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 XRstring1 string1 string2 vss sky130_fd_pr__res_high_po w=2.85 l=20.58

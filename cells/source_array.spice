@@ -140,9 +140,9 @@ XR5c top5 sense5 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 XR5d top5 sense5 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 Rbot5 sense5 src5 sky130_fd_pr__res_generic_m1 w=2 l=6.4
 Cwire_sense5 sense5 vss 40f
-* Inputs of 1500 um2 here (w=75 l=20) cut the phase margin to 34 deg, so bits 5 to 7
-* keep the small pair until the OTA is reworked; their offset is above the 0.4 mV aim.
-Xota5 vh vss vref_source sense5 amp5 nbias ota_source win=30 lin=2
+* Bits 5 to 7 use the folded-cascode OTA for offset; the symmetrical OTA with
+* 1500 um2 inputs had only 34 deg of phase margin.
+Xota5 vh vss vref_source sense5 amp5 nbias ota_source_folded
 XMen5 steer5 en_b5 amp5 vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMselo5 go5 cal_sel steer5 vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMselc5 gc5 cal_sel_b steer5 vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
@@ -169,7 +169,7 @@ XR6g top6 sense6 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 XR6h top6 sense6 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 Rbot6 sense6 src6 sky130_fd_pr__res_generic_m1 w=2 l=3.2
 Cwire_sense6 sense6 vss 60f
-Xota6 vh vss vref_source sense6 amp6 nbias ota_source win=30 lin=2
+Xota6 vh vss vref_source sense6 amp6 nbias ota_source_folded
 XMen6 steer6 en_b6 amp6 vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMselo6 go6 cal_sel steer6 vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMselc6 gc6 cal_sel_b steer6 vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
@@ -204,7 +204,7 @@ XR7o top7 sense7 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 XR7p top7 sense7 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 Rbot7 sense7 src7 sky130_fd_pr__res_generic_m1 w=2 l=1.6
 Cwire_sense7 sense7 vss 100f
-Xota7 vh vss vref_source sense7 amp7 nbias ota_source win=30 lin=2
+Xota7 vh vss vref_source sense7 amp7 nbias ota_source_folded
 XMen7 steer7 en_b7 amp7 vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMselo7 go7 cal_sel steer7 vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMselc7 gc7 cal_sel_b steer7 vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9

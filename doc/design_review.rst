@@ -127,3 +127,129 @@ Second review
      - Blocks calibration
      - ``supply_monitor`` watches VH, raises ``hold_avdd`` and holds the control in reset until VH is valid.
      - ``powerup`` row ``powerup_early_calibration``, with avdd and dvdd up 70 us before VH.
+
+Third review
+------------
+
+The first landing was read netlist by netlist, its benches and figure scripts were read and their tests mutated,
+and one branch was simulated alone with the kit's mismatch. The table gives the fix as built and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R3-1
+     - At a code-255 on edge the sink OTAs' tail nodes kicked vref_sink from 199.7 to 225.6 mV and the sink current
+       overshot 14.5%. Larger source input pairs would kick the 20 kOhm trim tap the same way.
+     - Blocks the offset rework
+     - ``vref_buffer`` drives the sink OTAs' inputs from the string tap, and ``vref_follower`` drives the source
+       OTAs' inputs from the trim tap. Each offset is common to its array (buffer 3 sigma 1.5 mV over 20 samples).
+     - ``sink_step`` and ``source_step`` print ``overshoot_pct`` and ``vref_kick_mv``; rows ``sink_overshoot`` and
+       ``source_overshoot`` at 5%, row ``vref_buffer_offset_mc``.
+   * - R3-2
+     - The sink OTA had 1.17 mV of offset sigma in bits 5 to 7 and the source OTA about 1.5 mV, against 0.4 mV.
+     - Stretch rows fail, binding DNL at risk
+     - Bits 5 to 7 of both arrays use folded cascodes (``ota_sink_folded``, ``ota_source_folded``) whose large input
+       pairs and long current sinks sit outside the signal path.
+     - ``sink_dc`` and ``source_dc`` print ``msb_error_lsb`` beside the stretch rows; ``make mismatch-record`` runs
+       20 samples at tt outside CI.
+   * - R3-3
+     - The sink/source reference ratio had 1.8% sigma, and ff_hot sat 3.7% off before trim.
+     - Binding calibrated mismatch at risk
+     - One degenerated NMOS copy with a cascode replaces the NMOS-PMOS-NMOS chain, and the cascode under the trim
+       string sits in an isolated p-well, which removed the 0.27 uA body leakage behind the ff_hot drift.
+     - ``reference_check`` prints ``ratio_error_pct`` (row ``reference_ratio``, 20-sample record); ``system`` prints
+       ``trim_margin_codes``, rows ``trim_margin`` and ``trim_margin_mc`` at 8 codes.
+   * - R3-4
+     - The half-step current was 2.9 uA, not 3.2 uA.
+     - Minor
+     - The half-step current is a degenerated copy of its own.
+     - ``reference_check`` row ``half_step_current`` (3.2 uA within 3%); ``system`` prints ``half_step_ua``.
+   * - R3-5
+     - ``powerup_recalibration`` could not fail for a monitor fault, because the bench's reset followed dvdd.
+     - Row cannot fail
+     - The supply benches hold ``rst_n`` from a bench level, and the dropout bench dips dvdd to 1.05 V and requires
+       ``done`` before each dropout.
+     - ``dropout`` row ``dropout_recalibration`` (2 restarts).
+   * - R3-6
+     - ``powerup_early_calibration`` could not be nonzero, because dvdd was never up 50 us with a supply missing.
+     - Row cannot fail
+     - ``powerup_late`` holds avdd and then vh 62 us late with the other supplies up and reset released.
+     - Rows ``late_supply_early_calibration``, ``late_supply_calibration``, ``monitor_false_ok`` and the two hold
+       level rows on ``supply_monitor_check``.
+   * - R3-7
+     - The 1 us leakage allowance starts at the supply's minimum, so slow holds passed.
+     - Safety row weaker than it reads
+     - The monitor's dropout response has a row of its own.
+     - Row ``monitor_dropout_hold`` at 0.3 us.
+   * - R3-8
+     - ``sink_dc`` and the loop benches kept the transient fallback for operating points.
+     - Figures can be silently wrong
+     - Every dc and loop bench deselects it with ``optran``.
+     - ``sink_dc``, ``sink_loop``, ``source_loop``.
+   * - R3-9
+     - The calibration pass-gate loops were never broken.
+     - Stability of the calibrated state unshown
+     - The loop benches hold both arrays, the reference and the calibration sensor, and break every output and
+       calibration pass gate with both arrays on the calibration node.
+     - ``sink_loop`` and ``source_loop`` print ``pm_outK_deg`` and ``pm_calK_deg``; the least of 16 is judged.
+   * - R3-10
+     - Compliance used the two end points only.
+     - Row weaker than it reads
+     - (max - min)/min over five output levels.
+     - ``sink_dc``, ``source_dc``.
+   * - R3-11
+     - Mismatch was divided by the constant 2.55 mA.
+     - Row weaker than it reads
+     - Divided by the sink full scale of the same run (``isink_fs_ma``).
+     - ``system``.
+   * - R3-12
+     - The file paths of ``settle`` and ``leak`` were untested.
+     - Tests could not catch a factor of 2
+     - Both read their columns by name; known-answer file tests cover each supply dropped in turn with the current in
+       either output, a NaN row, overshoot and kick, and a DNL file.
+     - ``tests/test_measure.py``.
+   * - R3-13
+     - ``cal_sensor_check`` had no array drains and ``supply_monitor_check`` loaded ``hold_vh`` with 100 fF.
+     - Block checks on the wrong load
+     - Both arrays hang on the calibration node with the reference; the holds drive 10 and 15 shifters and
+       ``supply_ok`` a kit buffer.
+     - ``cal_sensor_check``, ``supply_monitor_check``.
+   * - R3-14
+     - ``make crossings`` had no recipe.
+     - The crossings looked run
+     - ``make crossings`` runs each block's shortest bench at four crossings from
+       ``crossings/initbalancedac_crossings.toml``.
+     - ``doc/crossings.md``.
+   * - R3-15
+     - With avdd lost in a cathodic phase the padded sink gates kept their charge and the sink kept drawing current.
+     - DC into tissue
+     - Every sink pass gate has a clamp driven by ``hold_vh``.
+     - ``dropout`` row ``dropout_leakage``.
+   * - R3-16
+     - Reworked OTAs could move one array's on edge and not the other's.
+     - Function rows at risk
+     - Both arrays' edges are held together.
+     - ``system`` row ``edge_matching`` at 100 ns.
+   * - R3-17
+     - With the drawn block, the model, the logic, the flow and four fault reruns CI would reach 180 to 210 CPU
+       minutes.
+     - CI refused on a small machine
+     - KLU, a shorter system run, the supply bench split three ways, and faults on short benches.
+     - The README's run-time table.
+   * - R3-19
+     - d_cosim dropped the ``src_on`` change of a pulse pair with no gap at ss_cold.
+     - Bench figures silently wrong
+     - d_cosim's delay is 0.1 ns in the system bench, below the bridges' 1 ns.
+     - ``system`` runs a no-gap pair and row ``harness_edges``; ``dropout`` row ``dropout_harness_edges``. With the
+       old 1 ns delay the same ss_cold run counts 2 errors.
+   * - R3-20
+     - ``make system`` also ran the five mismatch samples.
+     - A newcomer waits 10 to 40 minutes
+     - ``make system`` runs the typical corner alone.
+     - The README's quick start.

@@ -1,0 +1,902 @@
+# Sink array layout
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "met1res": (68, 13), "met1pin": (68, 5), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3res": (70, 13), "met3pin": (70, 5),
+    "via3": (70, 44), "met4": (71, 20), "met4pin": (71, 5), "capm": (89, 44),
+    "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
+}
+
+# sheet resistance at res_typical, Ohm/sq (sky130_fd_pr__res_generic_m1, _m3)
+SHEET = {"met1": 0.125, "met3": 0.047}
+
+METALS = ["li", "met1", "met2", "met3", "met4"]
+# cut layer above each metal: name, size, spacing, inset from the stack's edge
+CUTS = {"li": ("mcon", 0.17, 0.19, 0.06), "met1": ("via1", 0.15, 0.17, 0.085),
+        "met2": ("via2", 0.2, 0.2, 0.085), "met3": ("via3", 0.2, 0.2, 0.09)}
+
+GRID = 0.005
+TRACK = 0.8
+STRAPS = []
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# draw rectangles, cut arrays and via stacks
+def rect(cell, layer, x1, y1, x2, y2):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    box = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
+    return box
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, space):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    nx = max(1, int((x2 - x1 - size) / (size + space) + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - size) / (size + space) + 1e-6) + 1)
+    ox = snap(x1 + (x2 - x1 - nx * size - (nx - 1) * space) / 2)
+    oy = snap(y1 + (y2 - y1 - ny * size - (ny - 1) * space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = ox + i * (size + space), oy + j * (size + space)
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def stack(cell, bottom, top, x1, y1, x2, y2):
+    first, last = METALS.index(bottom), METALS.index(top)
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    for metal in METALS[first:last + 1]:
+        rect(cell, metal, x1, y1, x2, y2)
+    for metal in METALS[first:last]:
+        name, size, space, inset = CUTS[metal]
+        cuts(cell, name, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(cell.layout().layer(*LAYERS[layer + "pin"])).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+def ring(cell, layer, implant, x1, y1, x2, y2, width, metal_sides=""):
+    """Tap ring in li, with met1 on the named sides (b, t, l, r)."""
+    sides = {"b": (x1, y1, x2, y1 + width), "t": (x1, y2 - width, x2, y2),
+             "l": (x1, y1, x1 + width, y2), "r": (x2 - width, y1, x2, y2)}
+    inset = (width - 0.17) / 2
+    for side, (a, b, c, d) in sides.items():
+        rect(cell, layer, a, b, c, d)
+        rect(cell, implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        rect(cell, "li", a, b, c, d)
+        # side cuts stop short of the corners, which the top and bottom rows already hold
+        end = inset if side in "bt" else width + 0.2
+        cuts(cell, "licon", a + inset, b + end, c - inset, d - end, 0.17, 0.17)
+        if side in metal_sides:
+            rect(cell, "met1", a, b, c, d)
+            cuts(cell, "mcon", a + inset, b + end, c - inset, d - end, 0.17, 0.19)
+
+
+# metal resistor, marker over the whole width and no via under it
+def strap(cell, name, metal, x1, y1, x2, y2, along="x", budget=None, segments=1):
+    rect(cell, metal, x1, y1, x2, y2)
+    rect(cell, metal + "res", x1, y1, x2, y2)
+    length, width = (abs(x2 - x1), abs(y2 - y1)) if along == "x" else (abs(y2 - y1), abs(x2 - x1))
+    ohms = SHEET[metal] * length / width
+    if name is not None:
+        STRAPS.append({"name": name, "metal": metal, "w": round(width, 3), "l": round(length * segments, 3),
+                       "ohms": ohms * segments, "budget": budget, "segments": segments})
+    return ohms
+
+
+# MOS with fingers: stripes are source/drain nets, gates one net per finger
+def mos(cell, x, y, kind, wf, l, gates, stripes, flip=False, bar=0.4, bar_right=None, pads=(None, None),
+        pad_top="met3", order=None):
+    sign = -1 if flip else 1
+
+    def local(layer, x1, v1, x2, v2):
+        return rect(cell, layer, x + x1, y + sign * v1, x + x2, y + sign * v2)
+
+    def local_cuts(layer, x1, v1, x2, v2, size, space):
+        cuts(cell, layer, x + x1, y + sign * v1, x + x2, y + sign * v2, size, space)
+
+    pitch = l + 0.29
+    xr = len(gates) * pitch + 0.29
+    nets = order or list(dict.fromkeys(stripes))
+    gate_nets = list(dict.fromkeys(gates))
+    xe = max(xr, bar_right or 0)
+
+    # draw diffusion and implants
+    local("diff", 0, 0, xr, wf)
+    local("nsdm" if kind == "n" else "psdm", -0.125, -0.125, xr + 0.125, wf + 0.125)
+    if kind == "n":
+        local("hvntm", -0.185, -0.185, xr + 0.185, wf + 0.185)
+
+    # collect source and drain stripes on met2 bars
+    base = wf + 1.0
+    top = base + len(nets) * (bar + 0.4) - 0.4
+    bars = {}
+    for k, net in enumerate(nets):
+        low = base + k * (bar + 0.4)
+        box = local("met2", 0, low, xe, low + bar)
+        bars[net] = (box.left, box.bottom, box.right, box.top)
+    for i, net in enumerate(stripes):
+        sx = i * pitch
+        local_cuts("licon", sx + 0.06, 0.1, sx + 0.23, wf - 0.1, 0.17, 0.17)
+        local("li", sx + 0.06, 0, sx + 0.23, wf)
+        local_cuts("mcon", sx + 0.06, 0.1, sx + 0.23, wf - 0.1, 0.17, 0.19)
+        local("met1", sx + 0.015, 0.04, sx + 0.275, top)
+        low = base + nets.index(net) * (bar + 0.4)
+        local_cuts("via1", sx + 0.07, low + 0.085, sx + 0.22, low + bar - 0.085, 0.15, 0.17)
+
+    # join gates: first net on a bar below, second on a bar above
+    for k, net in enumerate(gates):
+        gx = 0.29 + k * pitch
+        if gate_nets.index(net) == 0:
+            local("poly", gx, -0.67, gx + l, wf + 0.13)
+        else:
+            local("poly", gx, -0.13, gx + l, wf + 0.67)
+    gate_pads = {}
+    for j, net in enumerate(gate_nets):
+        xs = [0.29 + k * pitch + l / 2 for k, g in enumerate(gates) if g == net]
+        v1, v2 = (-0.67, -0.34) if j == 0 else (wf + 0.34, wf + 0.67)
+        pad = pads[j] if pads[j] is not None else (-0.6 if j == 0 else xe + 0.6)
+        local("poly", xs[0] - l / 2, v1, xs[-1] + l / 2, v2)
+        local("npc", xs[0] - 0.185, v1 - 0.02, xs[-1] + 0.185, v2 + 0.02)
+        for gx in xs:
+            local_cuts("licon", gx - 0.085, v1 + 0.08, gx + 0.085, v2 - 0.08, 0.17, 0.17)
+        local("li", min(pad - 0.3, xs[0] - 0.165), v1 + 0.08, max(pad + 0.3, xs[-1] + 0.165), v2 - 0.08)
+        centre = (v1 + v2) / 2
+        stack(cell, "li", pad_top, x + pad - 0.3, y + sign * (centre - 0.3), x + pad + 0.3, y + sign * (centre + 0.3))
+        gate_pads[net] = (x + pad, y + sign * centre)
+    return {"bars": bars, "gates": gate_pads, "width": xr, "top": y + sign * top}
+
+
+class Side:
+    """Riser slots on one side of the channel: every riser gets its own grid column."""
+
+    def __init__(self, odd):
+        self.odd, self.used, self.risers, self.reach = odd, set(), [], {}
+
+    def take(self, x):
+        n = int(x / TRACK)
+        while True:
+            if n % 2 == self.odd and n not in self.used and n * TRACK >= x - 1e-6:
+                self.used.add(n)
+                return round(n * TRACK, 3)
+            n += 1
+
+
+# place a device on a row and take its terminals to the channel
+def place(cell, side, cursor, y, kind, wf, l, gates, stripes, flip=False, local=(), at=None, pad_column=None):
+    gate_nets = list(dict.fromkeys(gates))
+    nets = list(dict.fromkeys(stripes))
+    left = pad_column if pad_column is not None else side.take(cursor)
+    x = at if at is not None else left + 0.6
+    xr = len(gates) * (l + 0.29) + 0.29
+    # nets joined inside the device alone get a bar but no riser
+    routed = [net for net in nets if net not in local]
+    slots = [side.take(x + 0.2) for _ in routed]
+    bar_right = max([xr] + [slot - x + 0.3 for slot in slots])
+    right = side.take(x + bar_right + 0.6) if len(gate_nets) > 1 else None
+    device = mos(cell, x, y, kind, wf, l, gates, stripes, flip, bar_right=bar_right,
+                 pads=(left - x, None if right is None else right - x))
+    for net, slot in zip(routed, slots):
+        x1, y1, x2, y2 = device["bars"][net]
+        side.risers.append((net, slot, y1, y2, True))
+    for net in gate_nets:
+        gx, gy = device["gates"][net]
+        side.risers.append((net, gx, gy - 0.3, gy + 0.3, False))
+    end = max([x + bar_right + 0.3] + [slot + 0.2 for slot in slots] + ([right + 0.3] if right is not None else []))
+    # record how far the row's bars reach towards the channel
+    reach = side.reach.get(y, device["top"])
+    side.reach[y] = min(reach, device["top"]) if flip else max(reach, device["top"])
+    return end + 2.0, device
+
+
+# draw a row of body taps in li and met1, with its riser
+def tap_row(cell, side, kind, net, x1, x2, y, flip):
+    sign = -1 if flip else 1
+    v1, v2 = y + sign * -1.9, y + sign * -1.4
+    slot = side.take(x1 + 0.3)
+    x2 = max(x2, slot + 0.3)
+    rect(cell, "tap", x1, v1, x2, v2)
+    rect(cell, "psdm" if kind == "n" else "nsdm", x1 - 0.125, v1 - sign * 0.125, x2 + 0.125, v2 + sign * 0.125)
+    cuts(cell, "licon", x1 + 0.1, min(v1, v2) + 0.165, x2 - 0.1, max(v1, v2) - 0.165, 0.17, 0.17)
+    stack(cell, "li", "met1", x1, v1, x2, v2)
+    stack(cell, "met1", "met2", slot - 0.3, v1, slot + 0.3, v2)
+    side.risers.append((net, slot, min(v1, v2), max(v1, v2), True))
+    return x2
+
+
+# res_high_po 2.85 x 20.58 unit; heads return their met1 boxes
+def sense_unit(cell, x, y):
+    length, poly = 20.58, 24.74
+    head = (poly - length) / 2
+    rect(cell, "poly", x, y, x + 2.85, y + poly)
+    rect(cell, "polyres", x, y + head, x + 2.85, y + head + length)
+    heads = []
+    for low, high in ((0, head), (poly - head, poly)):
+        for k in range(4):
+            bar_x = x + 0.265 + 0.71 * k
+            rect(cell, "licon", bar_x, max(y + low, y + 0.08), bar_x + 0.19, min(y + high, y + poly - 0.08))
+        rect(cell, "li", x, y + low, x + 2.85, y + high)
+        cuts(cell, "mcon", x + 0.08, y + low + 0.095, x + 2.77, y + high - 0.065, 0.17, 0.19)
+        heads.append(rect(cell, "met1", x + 0.02, y + low + 0.06, x + 2.83, y + high - 0.02))
+    return heads
+
+
+# one row of sense units 0.21 apart under shared implants, a dummy at each end
+def sense_row(cell, x, y, units):
+    pitch = 2.85 + 0.21
+    count = units + 2
+    right = x + count * pitch - 0.21
+    rect(cell, "rpm", x - 0.2, y - 0.2, right + 0.2, y + 24.94)
+    rect(cell, "psdm", x - 0.11, y - 0.11, right + 0.11, y + 24.85)
+    rect(cell, "npc", x - 0.095, y - 0.095, right + 0.095, y + 24.835)
+    heads = [sense_unit(cell, x + k * pitch, y) for k in range(count)]
+    return heads[1:-1], [heads[0], heads[-1]], right
+
+
+# thick-oxide nfet pair in its own isolated p-well, both sources on one bar
+def pass_pair(cell, x, y, wf, nf, gate_nets, drain_nets, source):
+    devices = []
+    width = nf * 0.79 + 0.29
+    for k, (gate, drain) in enumerate(zip(gate_nets, drain_nets)):
+        stripes = [source if i % 2 == 0 else drain for i in range(nf + 1)]
+        devices.append(mos(cell, x + k * (width + 2.4), y, "n", wf, 0.5, [gate] * nf, stripes, flip=True, bar=1.5,
+                           pad_top="met1", order=[drain, source]))
+    left, right = x - 2.0, x + 2 * width + 2.4 + 1.0
+    bottom, top = devices[0]["bars"][source][1] - 1.6, y + 2.3
+    rect(cell, "met2", x, devices[0]["bars"][source][1], right - 1.0, devices[0]["bars"][source][3])
+
+    # tie the p+ ring to the source, the n+ ring in the nwell ring to avdd
+    ring(cell, "tap", "psdm", left, bottom, right, top, 0.5, metal_sides="b")
+    stack(cell, "met1", "met2", left + 1.0, bottom, right - 1.0, bottom + 0.5)
+    rect(cell, "met2", left + 1.0, bottom, right - 1.0, devices[0]["bars"][source][1])
+    edge = 2.6
+    dn = (left - edge, bottom - edge, right + edge, top + edge)
+    rect(cell, "dnwell", *dn)
+    outer = (dn[0] - 0.4, dn[1] - 0.4, dn[2] + 0.4, dn[3] + 0.4)
+    for box in ((outer[0], outer[1], outer[2], dn[1] + 1.03), (outer[0], dn[3] - 1.03, outer[2], outer[3]),
+                (outer[0], outer[1], dn[0] + 1.03, outer[3]), (dn[2] - 1.03, outer[1], outer[2], outer[3])):
+        rect(cell, "nwell", *box)
+    ring(cell, "tap", "nsdm", outer[0] + 0.465, outer[1] + 0.465, outer[2] - 0.465, outer[3] - 0.465, 0.5)
+    rect(cell, "hvi", outer[0] - 0.6, outer[1] - 0.6, outer[2] + 0.6, outer[3] + 0.6)
+    return devices, outer
+
+
+# MIM gate pad: met3 bottom plate, met4 top plate contacted by via3 inside capm
+def mim_pad(cell, x, y, side):
+    rect(cell, "capm", x, y, x + side, y + side)
+    rect(cell, "met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+    cuts(cell, "via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2)
+
+
+# MIM pad side per bit, as in the schematic
+PAD_SIDE = {7: 35.90, 6: 38.05, 5: 39.10, 4: 37.47, 3: 37.71, 2: 37.83, 1: 37.89, 0: 37.92}
+
+# sense rows, bit of every unit left to right; each row is mirrored about its centre unit
+HALF_ROWS = ([7, 6, 7, 0, 7, 5, 7], [6, 0, 4, 2, 1, 0, 6], [7, 6, 7, 0, 7, 5, 7])
+CENTRES = (1, 3, 1)
+ROWS = [half + [centre] + half[::-1] for half, centre in zip(HALF_ROWS, CENTRES)]
+
+GLOBAL_NETS = ["vss", "avdd", "vref_sink", "pbias", "cal_sel", "cal_sel_b", "hold_vh"]
+BRANCH_GAP = 4.0
+
+
+def budget(bit):
+    """Strap budget: 0.1 % of the branch's sense resistance, 0.15 Ohm at the MSB."""
+    return 0.15 * 2 ** (7 - bit)
+
+
+def bottom_strap(bit):
+    """met3 width, total length and segment count with R x 2^k equal to the MSB's 6 x 18 um strap."""
+    width = max(6.0 / 2 ** (7 - bit), 0.3)
+    length = snap(0.141 * 2 ** (7 - bit) * width / SHEET["met3"])
+    segments = 1
+    while length / segments > 30.0:
+        segments += 2
+    return width, length, segments
+
+
+def top_strap(bit):
+    return max(10.0 / 2 ** (7 - bit), 1.0), 8.0
+
+
+def force_width(bit):
+    return 2.0 if bit >= 4 else 1.0
+
+
+# symmetric OTA: loads and mirror legs in common centroid, input pair ABBA over BAAB
+def ota_sink(cell, lower, upper, bit, rows, top, drive):
+    size = {"w_tail": 6.4, "l_tail": 4, "w_in": 80, "l_in": 2, "w_load": 10, "l_load": 12, "w_mirror": 12,
+            "l_mirror": 8}
+    y_n1, y_n2 = rows["lower"][:2]
+    y_p, y_p2 = rows["upper"][:2]
+    fingers, finger = pair_fingers(size["w_in"], 2)
+
+    # place loads and mirror legs, two rows (L R D T / T D R L)
+    order = [("vss", "left", "left"), ("vss", "right", "right"), ("vss", drive, "left"), ("vss", "turn", "right")]
+    n_cursor = 0.0
+    for y_row, legs in ((y_n1, order), (y_n2, order[::-1])):
+        stripes, gates = [], []
+        for source_net, drain_net, gate_net in legs:
+            stripes += [source_net, drain_net]
+            gates += [gate_net, gate_net]
+        stripes.append("vss")
+        end, _ = place(cell, lower, 2.0, y_row, "n", snap(size["w_load"] / 4), size["l_load"], gates, stripes)
+        n_cursor = max(n_cursor, end)
+
+    # place input pair, tail and PMOS mirror
+    gates, stripes = pair_row(top, fingers, True)
+    p2_cursor, _ = place(cell, upper, 0.0, y_p2, "p", finger, size["l_in"], gates, stripes, flip=True)
+    pair, stripes = pair_row(top, fingers, False)
+    p_cursor = 0.0
+    mirror = ["avdd", "turn", "avdd", drive, "avdd", drive, "avdd", "turn", "avdd"]
+    for gates, stripes, wf, l in ((pair, stripes, finger, size["l_in"]),
+                                  (["pbias"] * 2, ["tail", "avdd", "tail"], snap(size["w_tail"] / 2), size["l_tail"]),
+                                  (["turn"] * 8, mirror, snap(size["w_mirror"] / 4), size["l_mirror"])):
+        p_cursor, _ = place(cell, upper, p_cursor, y_p, "p", wf, l, gates, stripes, flip=True)
+    return {"lower": [n_cursor, n_cursor], "upper": [p_cursor, p2_cursor], "right": max(n_cursor, p_cursor, p2_cursor)}
+
+
+# widest finger with every diffusion within the latch-up distance of its one tap row
+MAX_FINGER = 12.5
+
+
+def pair_row(top, fingers, swapped):
+    """Gates and stripes of ABBA groups; fingers per device, even."""
+    gates = ["vref_sink", top, top, "vref_sink"] * (fingers // 2)
+    stripes = ["left"] + ["tail", "right", "tail", "left"] * (fingers // 2)
+    swap = {"vref_sink": top, top: "vref_sink", "left": "right", "right": "left", "tail": "tail"}
+    if swapped:
+        gates, stripes = [swap[g] for g in gates], [swap[s] for s in stripes]
+    return gates, stripes
+
+
+def pair_fingers(width, rows):
+    """Even finger count per device and row, and the finger width."""
+    fingers = 2 * max(1, -(-width // (2 * rows * MAX_FINGER)))
+    fingers = int(fingers)
+    return fingers, snap(width / (rows * fingers))
+
+
+def series_row(nets, width):
+    """A series stack repeated, mirrored every other time, until its fingers fit MAX_FINGER."""
+    units = int(-(-width // MAX_FINGER))
+    stripes = list(nets)
+    for unit in range(1, units):
+        stripes += (nets[::-1] if unit % 2 else nets)[1:]
+    return stripes, snap(width / units)
+
+
+# PMOS in an n-well island of its own, body on the source
+def island(cell, side, cursor, y, wf, l, gate, source, drain):
+    left = side.take(cursor)
+    end, device = place(cell, side, cursor, y, "p", wf, l, [gate], [source, drain], flip=True, pad_column=left)
+    x = left + 0.6
+    x2 = tap_row(cell, side, "p", source, x, x + device["width"], y, True)
+    right = max(end - 2.0, x2 + 0.125)
+    rect(cell, "nwell", left - 1.0, y - wf - 1.0, right + 1.0, y + 2.3)
+    return right + 1.0
+
+
+# folded-cascode OTA: input pair and current sinks in two-dimensional common centroid
+def ota_sink_folded(cell, lower, upper, bit, rows, top, drive):
+    size = {"w_tail": 8, "l_tail": 4, "w_in": 200, "l_in": 15, "w_sink": 40, "l_sink": 20,
+            "w_clamp": 2, "l_clamp": 1, "w_clamp_mirror": 10, "l_clamp_mirror": 0.5, "w_cascode": 4, "l_cascode": 1,
+            "w_mirror": 3, "l_mirror": 14, "w_bias_sink": 1.6, "w_bias_vcn": 0.8, "l_bias": 4,
+            "w_diode_vcn": 1, "l_diode_vcn": 20, "w_diode_vcp": 1, "l_diode_vcp": 15}
+    size["w_diode_sink"] = size["w_sink"] * 2 / 6.5
+    size["w_bias_vcp"] = size["w_sink"] / 6.5
+    rights = {"lower": [], "upper": []}
+
+    # place sinks, one left and one right stack per row, rows AB BA BA AB
+    ab = ["left", "sink_l1", "sink_l2", "vss", "sink_r2", "sink_r1", "right"]
+    columns = [lower.take(2.0) for _ in range(4)]
+    x_sink = columns[-1] + 0.6
+    for k, first in enumerate((ab, ab[::-1], ab[::-1], ab)):
+        stripes, sink = series_row(first, size["w_sink"] / 4)
+        end, _ = place(cell, lower, 2.0, rows["lower"][k], "n", sink, size["l_sink"], ["nsink"] * (len(stripes) - 1),
+                       stripes, at=x_sink, pad_column=columns[k])
+        rights["lower"].append(end)
+
+    # place bias stacks, cascodes and the mirror clamp beside the sinks
+    lower_devices = {
+        1: [("nsink",) + series_row(["nsink", "diode_sink1", "diode_sink2", "vss"], size["w_diode_sink"])
+            + (size["l_sink"],)],
+        2: [("nsink",) + series_row(["vcp", "bias_vcp1", "bias_vcp2", "vss"], size["w_bias_vcp"]) + (size["l_sink"],),
+            ("vcn",) + series_row(["vcn", "diode_vcn", "vss"], size["w_diode_vcn"]) + (size["l_diode_vcn"],)],
+        3: [("vcn", ["mirror", "left"], size["w_cascode"], size["l_cascode"]),
+            ("vcn", ["right", drive], size["w_cascode"], size["l_cascode"]),
+            ("vcn", ["mirror", "avdd", "mirror"], snap(size["w_clamp_mirror"] / 2), size["l_clamp_mirror"])]}
+    local = ("diode_sink1", "diode_sink2", "bias_vcp1", "bias_vcp2", "diode_vcn")
+    for k, devices in lower_devices.items():
+        for gate, stripes, wf, l in devices:
+            rights["lower"][k], _ = place(cell, lower, rights["lower"][k], rows["lower"][k], "n", wf, l,
+                                          [gate] * (len(stripes) - 1), stripes, local=local)
+
+    # place input pair rows P S S P, then tail, bias and mirror devices beside them
+    fingers, finger = pair_fingers(size["w_in"], 4)
+    columns = [upper.take(0.0) for _ in range(4)]
+    x_pair = columns[-1] + 0.6
+    for k, swapped in enumerate((False, True, True, False)):
+        gates, stripes = pair_row(top, fingers, swapped)
+        end, _ = place(cell, upper, 0.0, rows["upper"][k], "p", finger, size["l_in"], gates, stripes, flip=True,
+                       at=x_pair, pad_column=columns[k])
+        rights["upper"].append(end)
+    upper_devices = {
+        0: [(["pbias"] * 2, ["tail", "avdd", "tail"], size["w_tail"] / 2, size["l_tail"]),
+            (["pbias"], ["nsink", "avdd"], size["w_bias_sink"], size["l_bias"]),
+            (["pbias"], ["vcn", "avdd"], size["w_bias_vcn"], size["l_bias"])],
+        1: [(["mirror"] * 2, ["mir_l", "avdd", "mir_r"], size["w_mirror"], size["l_mirror"])],
+        2: [(["vcp"], ["mirror", "mir_l"], size["w_cascode"], size["l_cascode"]),
+            (["vcp"], [drive, "mir_r"], size["w_cascode"], size["l_cascode"])],
+        3: [(["vcp"], ["vcp", "avdd"], size["w_diode_vcp"], size["l_diode_vcp"])]}
+    for k, devices in upper_devices.items():
+        for gates, stripes, wf, l in devices:
+            rights["upper"][k], _ = place(cell, upper, rights["upper"][k], rows["upper"][k], "p", snap(wf), l, gates,
+                                          stripes, flip=True)
+
+    # place fold clamps in wells of their own, clear of the avdd well
+    cursor = rights["upper"][3] + 6.0
+    for net in ("left", "right"):
+        cursor = island(cell, upper, cursor, rows["upper"][3], size["w_clamp"], size["l_clamp"], "vss", net, "vss")
+        cursor += 5.0
+    right = max(rights["lower"] + rights["upper"] + [cursor])
+    return {"lower": rights["lower"], "upper": rights["upper"], "right": right}
+
+
+# drawing function of each bit's OTA
+OTA = {bit: ota_sink_folded if bit >= 5 else ota_sink for bit in range(8)}
+LOWER_ROWS = (0.0, -20.0, -40.0, -60.0)
+UPPER_PITCH = 20.0
+
+
+def branch(layout, bit, levels):
+    cell = layout.create_cell(f"sink_branch{bit}")
+    top, source = f"top{bit}", f"source{bit}"
+    drive, gate_out, gate_cal = f"drive{bit}", f"gate_out{bit}", f"gate_cal{bit}"
+    select_out, select_cal, en_b = f"select_out{bit}", f"select_cal{bit}", f"en_b{bit}"
+    lower, upper = Side(0), Side(1)
+
+    # assign channel tracks between the rows
+    nets = ["vss", "avdd", "vref_sink", top, "left", "right", "tail", "turn", drive, "pbias", en_b, "cal_sel",
+            "cal_sel_b", "hold_vh", select_out, select_cal, "nor_out_mid", "nor_cal_mid", gate_out, gate_cal,
+            "nsink", "vcn", "vcp", "mirror", "mir_l", "mir_r", "sink_l1", "sink_l2", "sink_r1", "sink_r2"]
+    channel = 20.0
+    tracks = {net: channel + k * TRACK for k, net in enumerate(nets)}
+    y_p = channel + len(nets) * TRACK + 18.0
+    rows = {"lower": LOWER_ROWS, "upper": [y_p + k * UPPER_PITCH for k in range(len(LOWER_ROWS))]}
+    ota = OTA[bit](cell, lower, upper, bit, rows, top, drive)
+
+    # place steering, clamps and NOR pull-downs
+    cursor = ota["lower"][0]
+    for gates, stripes, wf in (([select_out] * 2, [gate_out, drive, gate_out], 10),
+                               ([select_cal] * 2, [gate_cal, drive, gate_cal], 10),
+                               ([en_b, "cal_sel"], ["vss", gate_out, "vss"], 4),
+                               ([en_b, "cal_sel_b"], ["vss", gate_cal, "vss"], 4),
+                               (["hold_vh"] * 2, [gate_out, "vss", gate_cal], 4),
+                               ([en_b, "cal_sel"], ["vss", select_out, "vss"], 1),
+                               ([en_b, "cal_sel_b"], ["vss", select_cal, "vss"], 1)):
+        cursor, _ = place(cell, lower, cursor, rows["lower"][0], "n", wf, 0.5, gates, stripes)
+    ota["lower"][0] = cursor
+    for y_row, row_right in zip(rows["lower"], ota["lower"]):
+        tap_row(cell, lower, "n", "vss", -1.0, row_right, y_row, False)
+    n_right = max(ota["lower"])
+
+    # place NOR pull-ups after the OTA's PMOS devices
+    cursor = ota["upper"][0]
+    for gates, stripes in (([en_b, "cal_sel"], ["avdd", "nor_out_mid", select_out]),
+                           ([en_b, "cal_sel_b"], ["avdd", "nor_cal_mid", select_cal])):
+        cursor, _ = place(cell, upper, cursor, y_p, "p", 4, 0.5, gates, stripes, flip=True)
+    ota["upper"][0] = cursor
+    for y_row, row_right in zip(rows["upper"], ota["upper"]):
+        x2 = tap_row(cell, upper, "p", "avdd", -1.0, row_right, y_row, True)
+        rect(cell, "nwell", -2.0, y_row - 14.0, max(row_right, x2) + 1.0, y_row + 2.3)
+    p_right = max(ota["upper"] + [ota["right"]])
+
+    # check that no row's bars reach the tap row or the channel beyond them
+    channel_top = channel + len(nets) * TRACK
+    for side, ys, first, sign in ((lower, rows["lower"], channel - 1.0, 1), (upper, rows["upper"], channel_top + 1.0, -1)):
+        limits = [first] + [y - sign * 2.4 for y in ys[:-1]]
+        for y_row, limit in zip(ys, limits):
+            reach = side.reach.get(y_row, y_row)
+            assert sign * (limit - reach) >= 0, f"sink_branch{bit}: bars of the row at y={y_row} reach {reach:.2f}"
+    y_top = rows["upper"][len(ota["upper"]) - 1]
+    rect(cell, "hvi", -2.6, rows["lower"][len(ota["lower"]) - 1] - 2.6, max(n_right, p_right) + 1.6, y_top + 2.9)
+
+    # place the pass pair below the channel, gate straps up to it
+    x_pass = max(n_right, p_right) + 12.0
+    fingers = max(1, 2 ** (bit - 3))
+    devices, pocket = pass_pair(cell, x_pass, 8.0, 2 ** (bit + 1) / fingers, fingers,
+                                [f"pass_{gate_out}", f"pass_{gate_cal}"], ["isink", "cal"], source)
+    for name, device, net in (("gate_out", devices[0], gate_out), ("gate_cal", devices[1], gate_cal)):
+        gx, gy = list(device["gates"].values())[0]
+        rect(cell, "met1", gx - 0.5, gy, gx + 0.5, gy + 0.9)
+        strap(cell, f"{name}{bit}", "met1", gx - 0.5, gy + 0.9, gx + 0.5, gy + 8.9, along="y")
+        stack(cell, "met1", "met3", gx - 0.5, gy + 8.9, gx + 0.5, gy + 9.9)
+        lower.risers.append((net, gx, gy + 8.9, gy + 9.9, False))
+    avdd_x = pocket[2] - 2.0
+    stack(cell, "li", "met3", avdd_x - 0.3, pocket[3] - 0.965, avdd_x + 0.3, pocket[3] - 0.465)
+    lower.risers.append(("avdd", avdd_x, pocket[3] - 0.965, pocket[3] - 0.465, False))
+
+    # take both drains down to the output and calibration buses
+    for net, device in (("isink", devices[0]), ("cal", devices[1])):
+        x1, y1, x2, y2 = device["bars"][net]
+        bus = levels[net]
+        stack(cell, "met2", "met3", x1 + 1.0, y1, x1 + 3.0, y2)
+        rect(cell, "met3", x1 + 1.0, bus[0], x1 + 3.0, y2)
+        stack(cell, "met3", "met4", x1 + 1.0, bus[0], x1 + 3.0, bus[1])
+
+    # run the top strap from the source bar, then the force line down to its track
+    sx1, sy1, sx2, sy2 = devices[0]["bars"][source]
+    strap_width, strap_length = top_strap(bit)
+    x_strap = pocket[2] + 1.5
+    assert sy2 - strap_width > levels["isink"][1] + 1.0, bit
+    rect(cell, "met2", sx2, sy1, x_strap + 2.0, sy2)
+    stack(cell, "met1", "met2", x_strap, sy2 - strap_width, x_strap + 2.0, sy2)
+    strap(cell, f"top{bit}", "met1", x_strap + 2.0, sy2 - strap_width, x_strap + 2.0 + strap_length, sy2,
+          budget=budget(bit))
+    x_force = x_strap + 2.0 + strap_length
+    stack(cell, "met1", "met3", x_force, sy2 - strap_width, x_force + 2.0, sy2)
+    track = levels[f"force{bit}"]
+    rect(cell, "met3", x_force, track[0], x_force + force_width(bit), sy2)
+    stack(cell, "met2", "met3", x_force, track[0], x_force + force_width(bit), track[1])
+
+    # take the Kelvin sense and vss down beside the pocket
+    exits = {}
+    for net, level in ((top, f"kelvin{bit}"), ("vss", "vss")):
+        x = lower.take(x_pass - 10.0)
+        y1, y2 = levels[level]
+        lower.risers.append((net, x, y1, y1, False))
+        stack(cell, "met2", "met3", x - 0.2, y1, x + 0.2, y1 + 0.4)
+        exits[level] = x
+
+    # take the gate nets up to the MIM field, over the OTA where its upper rows are free
+    side = PAD_SIDE[bit]
+    y_mim = rows["upper"][-1] + 6.0
+    over = len(ota["upper"]) < len(rows["upper"]) and 2 * side + 4.0 <= p_right
+    x_mim = 0.0 if over else x_pass
+    for k, net in enumerate((gate_out, gate_cal)):
+        x0 = x_mim + k * (side + 2.0)
+        mim_pad(cell, x0, y_mim, side)
+        tx = upper.take(x0 + side - 4.0)
+        rect(cell, "met4", tx - 0.5, y_mim - 2.5, tx + 0.5, y_mim + 0.2)
+        stack(cell, "met3", "met4", tx - 0.5, y_mim - 2.5, tx + 0.5, y_mim - 1.5)
+        upper.risers.append((net, tx, y_mim - 2.5, y_mim - 1.5, False))
+
+    # draw risers and channel tracks
+    spans = {}
+    for side_rows in (lower, upper):
+        for net, x, y1, y2, via in side_rows.risers:
+            ty = tracks[net]
+            near = y2 if side_rows is lower else y1
+            if via:
+                stack(cell, "met2", "met3", x - 0.2, y1, x + 0.2, y2)
+            rect(cell, "met3", x - 0.2, near, x + 0.2, ty + (0.4 if side_rows is lower else 0))
+            stack(cell, "met2", "met3", x - 0.2, ty, x + 0.2, ty + 0.4)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        rect(cell, "met2", low - 0.2, tracks[net], high + 0.2, tracks[net] + 0.4)
+
+    pins = {}
+    for net in GLOBAL_NETS[1:] + [en_b]:
+        riser = next(r for r in lower.risers + upper.risers if r[0] == net)
+        pins[net] = (riser[1], (riser[2] + riser[3]) / 2)
+    right = max(x_force + 3.0, x_mim + 2 * side + 2.5)
+    return cell, {"tracks": tracks, "y_mim": y_mim, "side": side, "right": right, "exits": exits,
+                  "force": x_force, "pins": pins}
+
+
+# sense units in three rows under one ring, a band of tracks above and below every row
+def sense_array(cell, x0, y0, levels):
+    pitch = 2.85 + 0.21
+    members = {bit: [] for bit in range(8)}
+    for r, row in enumerate(ROWS):
+        for c, bit in enumerate(row):
+            members[bit].append((r, c))
+    heads = {}
+    for bit, units in members.items():
+        for i, unit in enumerate(units):
+            series = bit < 3
+            upper = f"top{bit}" if not series or i == 0 else f"sense{bit}_{i}"
+            lower = f"bottom{bit}" if not series or i == len(units) - 1 else f"sense{bit}_{i + 1}"
+            heads[unit] = (upper, lower)
+
+    def band_nets(r, index):
+        counts = {}
+        for c in range(len(ROWS[r])):
+            net = heads[(r, c)][index]
+            counts[net] = counts.get(net, 0) + 1
+        # bottom tracks are outside the Kelvin point, so they get twice the width per unit
+        widths = {net: snap(1.2 * max(n, 2) if net.startswith("bottom") else max(0.5, 0.6 * n))
+                  for net, n in counts.items()}
+        widths["bottom7"] = widths.get("bottom7") and 8.0
+        return sorted(((net, w) for net, w in widths.items() if w), key=lambda item: -item[1])
+
+    # stack rows and their bands
+    track_boxes, y, x_row = {}, y0 + 2.0, x0 + 2.0
+    row_y = []
+    for r in range(len(ROWS)):
+        bands = []
+        for index in (1, 0):
+            band = band_nets(r, index)
+            height = sum(w for _, w in band) + 0.6 * len(band)
+            bands.append((index, band, height))
+        y_unit = y + bands[0][2] + 1.0
+        row_y.append(y_unit)
+        active, dummies, right = sense_row(cell, x_row, y_unit, len(ROWS[r]))
+        for lower_head, upper_head in dummies:
+            for head in (lower_head, upper_head):
+                side = x0 + 0.5 if head.left < x_row + 1 else right + 1.5
+                rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
+        for index, band, height in bands:
+            level = y_unit - 1.0 if index == 1 else y_unit + 24.74 + 1.0
+            direction = -1 if index == 1 else 1
+            for net, width in band:
+                box = (level, level + direction * width)
+                track_boxes.setdefault(net, []).append((min(box), max(box), []))
+                for c, (lower_head, upper_head) in enumerate(active):
+                    if heads[(r, c)][index] != net:
+                        continue
+                    head = upper_head if index == 0 else lower_head
+                    far = max(box) if index == 0 else min(box)
+                    near = head.top if index == 0 else head.bottom
+                    rect(cell, "met1", head.left, near, head.right, far)
+                    cuts(cell, "via1", head.left + 0.1, min(box) + 0.1, head.right - 0.1, max(box) - 0.1, 0.15, 0.17)
+                    track_boxes[net][-1][2].append(head.left)
+                level += direction * (width + 0.6)
+        y = y_unit + 24.74 + bands[1][2] + 2.0
+    ring_box = (x0, y0, x_row + 17 * pitch - 0.21 + 2.0, y + 0.5)
+    ring(cell, "tap", "psdm", *ring_box, 0.5, metal_sides="lrtb")
+
+    # place spines: bottoms and their straps, forces, series nodes on the right, Kelvin taps on the left
+    x = ring_box[2] + 1.0
+    spines = {}
+    for bit in range(7, -1, -1):
+        width, length, segments = bottom_strap(bit)
+        footprint = max(width, 0.5) if segments == 1 else segments * (width + 0.6) - 0.6
+        spines[f"bottom{bit}"] = (x, x + max(2 * width, 0.5))
+        x += max(footprint, 2 * width) + 0.6
+    bottom_right = x - 0.6
+    for bit in range(7, -1, -1):
+        width = {7: 2.0, 6: 1.0}.get(bit, 0.5)
+        spines[f"top{bit}"] = (x, x + width)
+        x += width + 0.6
+    for net in sorted(track_boxes):
+        if net.startswith("sense"):
+            spines[net] = (x, x + 0.5)
+            x += 1.1
+    right = x
+    x = x0 - 1.0
+    kelvin = {}
+    for bit in range(8):
+        kelvin[bit] = (x - 0.5, x)
+        x -= 1.1
+    left = x
+
+    # tap each resistor top once, on the track nearest the array's centre, so the Kelvin line carries no current
+    centre = (y0 + y) / 2
+    taps = {bit: min(track_boxes[f"top{bit}"], key=lambda box: abs(box[0] + box[1] - 2 * centre)) for bit in kelvin}
+
+    # draw tracks and join them to their spines
+    for net, boxes in track_boxes.items():
+        sx1, sx2 = spines[net]
+        for box in boxes:
+            y1, y2, lefts = box
+            if net == "bottom7":
+                stack(cell, "met2", "met3", min(lefts), y1, sx2, y2)
+                continue
+            rect(cell, "met2", min(lefts), y1, sx2, y2)
+            stack(cell, "met2", "met3", sx1, y1, sx2, y2)
+            if net.startswith("top") and box is taps[int(net[3:])]:
+                kx1, kx2 = kelvin[int(net[3:])]
+                rect(cell, "met2", kx1, y1, min(lefts), y2)
+                stack(cell, "met2", "met3", kx1, y1, kx2, y2)
+
+    # draw spines, the bottoms down into their straps, the rest down to their tracks
+    star_y = levels["star"]
+    strap_top = star_y + 3.0 + 31.2
+    for net, (sx1, sx2) in spines.items():
+        ys = [y for box in track_boxes[net] for y in box[:2]]
+        if net.startswith("bottom"):
+            rect(cell, "met3", sx1, strap_top, sx2, max(ys))
+        elif net.startswith("top"):
+            y1, y2 = levels[f"force{net[3:]}"]
+            rect(cell, "met3", sx1, y1, sx2, max(ys))
+            stack(cell, "met2", "met3", sx1, y1, sx2, y2)
+        else:
+            rect(cell, "met3", sx1, min(ys), sx2, max(ys))
+    for bit, (kx1, kx2) in kelvin.items():
+        y1, y2 = levels[f"kelvin{bit}"]
+        rect(cell, "met3", kx1, y1, kx2, taps[bit][1])
+        stack(cell, "met2", "met3", kx1, y1, kx2, y2)
+
+    # fold each bottom strap into odd segments that end on the star bar
+    star = rect(cell, "met3", spines["bottom7"][0], star_y, bottom_right, star_y + 3.0)
+    for bit in range(7, -1, -1):
+        width, length, segments = bottom_strap(bit)
+        sx = spines[f"bottom{bit}"][0]
+        if segments == 1:
+            rect(cell, "met3", sx, star_y + 3.0 + length, sx + max(2 * width, 0.5), strap_top)
+            strap(cell, f"bottom{bit}", "met3", sx, star_y + 3.0, sx + width, star_y + 3.0 + length, along="y",
+                  budget=budget(bit))
+            continue
+        piece = snap(length / segments)
+        low = star_y + 4.2
+        high = low + piece
+        rect(cell, "met3", sx, high, sx + 0.5, strap_top)
+        for k in range(segments):
+            xs = sx + k * (width + 0.6)
+            strap(cell, f"bottom{bit}" if k == 0 else None, "met3", xs, low, xs + width, high, along="y",
+                  budget=budget(bit), segments=segments)
+            if k < segments - 1:
+                jog = (low - 0.5, low) if k % 2 == 0 else (high, high + 0.5)
+                rect(cell, "met3", xs, jog[0], xs + 2 * width + 0.6, jog[1])
+        rect(cell, "met3", xs, star_y + 3.0, xs + width, low)
+    label(cell, "met3", "vss", (star.left + star.right) / 2, star_y + 1.5)
+
+    # tie the star bar and the ring to the vss track
+    y1, y2 = levels["vss"]
+    for x_tie, top_y in (((star.left + star.right) / 2, star_y), ((ring_box[0] + ring_box[2]) / 2, ring_box[1])):
+        if top_y == ring_box[1]:
+            stack(cell, "met1", "met3", x_tie - 1.0, ring_box[1], x_tie + 1.0, ring_box[1] + 0.5)
+        rect(cell, "met3", x_tie - 1.0, y1, x_tie + 1.0, top_y + 0.5)
+        stack(cell, "met2", "met3", x_tie - 1.0, y1, x_tie + 1.0, y2)
+    return {"left": left, "right": right, "kelvin": kelvin, "spines": spines, "ring": ring_box, "tracks": track_boxes,
+            "ties": (star.left, star.right)}
+
+
+def sink_array(layout):
+    cell = layout.create_cell("sink_array")
+
+    # levels of the buses and tracks under the branches, top down
+    bus_top = LOWER_ROWS[-1] - 6.0
+    levels, y = {}, bus_top
+    for net, width in (("isink", 6.0), ("cal", 6.0), ("vss", 2.0)):
+        levels[net] = (y - width, y)
+        y -= width + 0.8
+    for bit in range(7, -1, -1):
+        levels[f"force{bit}"] = (y - force_width(bit), y)
+        y -= force_width(bit) + 0.6
+    for bit in range(7, -1, -1):
+        levels[f"kelvin{bit}"] = (y - 0.5, y)
+        y -= 1.1
+    levels["star"] = bus_top + 2.0
+
+    # place branches MSB first, left to right
+    x, placed = 0.0, {}
+    for bit in range(7, -1, -1):
+        print(f"drawing sink_branch{bit}")
+        child, info = branch(layout, bit, levels)
+        box = child.dbbox()
+        dx = snap(x - box.left)
+        cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(dx, 0)))
+        placed[bit] = (dx, info)
+        x = dx + max(box.right, info["right"]) + BRANCH_GAP
+    x_end = x - BRANCH_GAP
+    first = placed[7][0] - 3.0
+
+    # draw the sense array once aside to learn its width, then left of the MSB branch
+    print("drawing sense array")
+    drawn = len(STRAPS)
+    probe = db.Layout()
+    probe.dbu = layout.dbu
+    extent = sense_array(probe.create_cell("probe"), 0.0, 0.0, levels)
+    del STRAPS[drawn:]
+    x_array = snap(first - 10.0 - extent["right"])
+    array = sense_array(cell, x_array, bus_top + 37.0, levels)
+
+    # join the branches' shared tracks, buses and exits
+    tracks = placed[7][1]["tracks"]
+    for net in GLOBAL_NETS:
+        rect(cell, "met2", first, tracks[net], x_end, tracks[net] + 0.4)
+    for net in ("isink", "cal"):
+        rect(cell, "met4", first, levels[net][0], x_end, levels[net][1])
+        label(cell, "met4", net, first + 3.0, sum(levels[net]) / 2)
+    rect(cell, "met2", array["left"], levels["vss"][0], x_end, levels["vss"][1])
+    for bit, (dx, info) in placed.items():
+        rect(cell, "met2", array["spines"][f"top{bit}"][0], levels[f"force{bit}"][0],
+             dx + info["force"] + force_width(bit), levels[f"force{bit}"][1])
+        rect(cell, "met2", array["kelvin"][bit][0], levels[f"kelvin{bit}"][0],
+             dx + info["exits"][f"kelvin{bit}"] + 0.2, levels[f"kelvin{bit}"][1])
+
+    # draw the MIM field's bottom plate across every branch, tied to vss beside the array
+    y_mim = placed[7][1]["y_mim"]
+    side = max(PAD_SIDE.values())
+    rect(cell, "met3", first - 6.0, y_mim - 0.5, x_end, y_mim + side + 0.5)
+    x_tie = first - 5.0
+    rect(cell, "met3", x_tie - 1.0, levels["vss"][0], x_tie + 1.0, y_mim)
+    stack(cell, "met2", "met3", x_tie - 1.0, levels["vss"][0], x_tie + 1.0, levels["vss"][1])
+
+    # label ports on the MSB branch's risers, the enables on their own branches
+    for net, (px, py) in placed[7][1]["pins"].items():
+        if net in GLOBAL_NETS:
+            label(cell, "met3", net, placed[7][0] + px, py)
+    for bit, (dx, info) in placed.items():
+        px, py = info["pins"][f"en_b{bit}"]
+        label(cell, "met3", f"en_b{bit}", dx + px, py)
+
+    # leave the unused enables on pads of their own
+    for bit in range(8):
+        px = array["left"] + 2.0 * bit
+        rect(cell, "met3", px, levels["kelvin0"][0] - 4.0, px + 1.0, levels["kelvin0"][0] - 3.0)
+        label(cell, "met3", f"en{bit}", px + 0.5, levels["kelvin0"][0] - 3.5)
+    return cell
+
+
+def report():
+    over = 0
+    for entry in STRAPS:
+        line = f"strap {entry['name']:10s} {entry['metal']} w={entry['w']:g} l={entry['l']:g} R={entry['ohms']:.4f} Ohm"
+        if entry["budget"] is not None:
+            within = entry["ohms"] <= entry["budget"] + 1e-9
+            over += not within
+            line += f", budget {entry['budget']:.3f} Ohm: {'within' if within else 'OVER'}"
+        if entry["segments"] > 1:
+            line += f", in {entry['segments']} segments"
+        print(line)
+    return over
+
+
+# render a small picture of the array from its GDS
+def picture(gds, png, caption):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    layout = view.active_cellview().layout()
+    top = layout.top_cell()
+    box = top.dbbox()
+
+    # caption the picture with the run that made it, on a layer of the view only
+    text = db.DText(f"{caption}  ({box.width():.1f} x {box.height():.1f} um)", box.left + 300.0, box.bottom - 16.0)
+    text.size = 14.0
+    top.shapes(layout.layer(255, 0)).insert(text)
+    view.set_config("text-font", "1")
+    view.set_config("apply-text-trans", "true")
+    view.set_config("default-text-size", "14")
+    view.add_missing_layers()
+    view.max_hier()
+    view.zoom_fit()
+    height = box.height() + 30.0
+    view.save_image(png, 1600, int(1600 * height / box.width()) + 60)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--png", default=None)
+    parser.add_argument("--straps", action="store_true")
+    args = parser.parse_args()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = sink_array(layout)
+    over = report()
+    box = cell.dbbox()
+    print(f"sink_array {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
+    if not args.straps:
+        os.makedirs(args.out, exist_ok=True)
+        gds = os.path.join(args.out, f"{cell.name}.gds")
+        layout.write(gds)
+        print(f"wrote {gds}")
+        if args.png:
+            picture(gds, args.png, " ".join(["layout/sink_array.py"] + sys.argv[1:]))
+            print(f"wrote {args.png} ({os.path.getsize(args.png)} bytes)")
+    return 1 if over else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
