@@ -105,6 +105,7 @@ while const.step < 5
   alter voutput dc = $&output_v
   op
   let current = -i(voutput)
+  echo "compliance point at $&output_v V: $&current A"
   if current < const.low
     let const.low = current
   end

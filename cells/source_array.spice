@@ -10,8 +10,10 @@
 * Straps are estimates: top and bottom 0.1 ohm x 2^(7-k), so every branch drops the
 * same fraction of its 200 mV. Each pass gate goes through a short gate strap (Rgo, Rgc),
 * which the loop-gain testbench opens with alter to break the loop at the pass gate.
-* Pads to vh bring every gate node to about 1.56 pF, the MSB's gate plus its pad,
-* so every loop has the MSB's bandwidth.
+* Pads to vh bring every gate node of bits 0 to 4 to about 1.56 pF, the MSB's gate plus
+* its pad, so those loops share one bandwidth. Bits 5 to 7 carry the folded-cascode OTA,
+* whose inner poles sit nearer the crossover, so their pads are 25% wider a side and
+* their loops cross lower (44 deg of margin at tt before, 60 deg after).
 
 * shared wiring
 Cwire_isrc isrc vss 0.5p
@@ -150,8 +152,8 @@ XMco5 go5 en5 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMcoc5 go5 cal_sel_b vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMcc5 gc5 en5 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMccc5 gc5 cal_sel vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XCpo5 go5 vh sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06
-XCpc5 gc5 vh sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06
+XCpo5 go5 vh sky130_fd_pr__cap_mim_m3_1 w=33.83 l=33.83
+XCpc5 gc5 vh sky130_fd_pr__cap_mim_m3_1 w=33.83 l=33.83
 Rgo5 go5 po5 sky130_fd_pr__res_generic_m1 w=1 l=1
 Rgc5 gc5 pc5 sky130_fd_pr__res_generic_m1 w=1 l=1
 XMpo5 isrc po5 src5 vh sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=32 as=32 pd=129 ps=129
@@ -177,8 +179,8 @@ XMco6 go6 en6 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMcoc6 go6 cal_sel_b vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMcc6 gc6 en6 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMccc6 gc6 cal_sel vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XCpo6 go6 vh sky130_fd_pr__cap_mim_m3_1 w=26.35 l=26.35
-XCpc6 gc6 vh sky130_fd_pr__cap_mim_m3_1 w=26.35 l=26.35
+XCpo6 go6 vh sky130_fd_pr__cap_mim_m3_1 w=32.94 l=32.94
+XCpc6 gc6 vh sky130_fd_pr__cap_mim_m3_1 w=32.94 l=32.94
 Rgo6 go6 po6 sky130_fd_pr__res_generic_m1 w=1 l=1
 Rgc6 gc6 pc6 sky130_fd_pr__res_generic_m1 w=1 l=1
 XMpo6 isrc po6 src6 vh sky130_fd_pr__pfet_g5v0d10v5 w=128 l=0.5 ad=64 as=64 pd=257 ps=257
@@ -212,8 +214,8 @@ XMco7 go7 en7 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMcoc7 go7 cal_sel_b vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMcc7 gc7 en7 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMccc7 gc7 cal_sel vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XCpo7 go7 vh sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCpc7 gc7 vh sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCpo7 go7 vh sky130_fd_pr__cap_mim_m3_1 w=31.25 l=31.25
+XCpc7 gc7 vh sky130_fd_pr__cap_mim_m3_1 w=31.25 l=31.25
 Rgo7 go7 po7 sky130_fd_pr__res_generic_m1 w=1 l=1
 Rgc7 gc7 pc7 sky130_fd_pr__res_generic_m1 w=1 l=1
 XMpo7 isrc po7 src7 vh sky130_fd_pr__pfet_g5v0d10v5 w=256 l=0.5 ad=128 as=128 pd=513 ps=513

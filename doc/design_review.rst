@@ -150,14 +150,16 @@ and one branch was simulated alone with the kit's mismatch. The table gives the 
      - ``vref_buffer`` drives the sink OTAs' inputs from the string tap, and ``vref_follower`` drives the source
        OTAs' inputs from the trim tap. Each offset is common to its array (buffer 3 sigma 1.5 mV over 20 samples).
      - ``sink_step`` and ``source_step`` print ``overshoot_pct`` and ``vref_kick_mv``; rows ``sink_overshoot`` and
-       ``source_overshoot`` at 5%, row ``vref_buffer_offset_mc``.
+       ``source_overshoot`` at 5%, both listed as open (the extracted wiring of bit 0 and the folded OTAs' windup in
+       the cold), row ``vref_buffer_offset_mc``.
    * - R3-2
      - The sink OTA had 1.17 mV of offset sigma in bits 5 to 7 and the source OTA about 1.5 mV, against 0.4 mV.
      - Stretch rows fail, binding DNL at risk
      - Bits 5 to 7 of both arrays use folded cascodes (``ota_sink_folded``, ``ota_source_folded``) whose large input
-       pairs and long current sinks sit outside the signal path.
+       pairs and long current sinks sit outside the signal path. Their pads are wider, for loop margin, and the sink's
+       fold clamps are long and narrow, so they stay off at ff_hot.
      - ``sink_dc`` and ``source_dc`` print ``msb_error_lsb`` beside the stretch rows; ``make mismatch-record`` runs
-       20 samples at tt outside CI.
+       20 samples at tt outside CI (``doc/mismatch-record.md``).
    * - R3-3
      - The sink/source reference ratio had 1.8% sigma, and ff_hot sat 3.7% off before trim.
      - Binding calibrated mismatch at risk
@@ -234,18 +236,21 @@ and one branch was simulated alone with the kit's mismatch. The table gives the 
    * - R3-16
      - Reworked OTAs could move one array's on edge and not the other's.
      - Function rows at risk
-     - Both arrays' edges are held together.
-     - ``system`` row ``edge_matching`` at 100 ns.
+     - Not met. The wider pads that give the folded bits 45 deg of margin slow the sink gates, so the sink trails by
+       158 ns at tt and 329 ns at ss_cold; the balance holds within 0.66%.
+     - ``system`` row ``edge_matching`` at 100 ns, listed as open.
    * - R3-17
      - With the drawn block, the model, the logic, the flow and four fault reruns CI would reach 180 to 210 CPU
        minutes.
      - CI refused on a small machine
-     - KLU, a shorter system run, the supply bench split three ways, and faults on short benches.
+     - KLU, a shorter system run, the supply bench split three ways, and faults on short benches. Not met: the
+       extracted sink array more than doubles the cost of every bench that holds it, and CI took 321 CPU minutes.
      - The README's run-time table.
    * - R3-19
      - d_cosim dropped the ``src_on`` change of a pulse pair with no gap at ss_cold.
      - Bench figures silently wrong
-     - d_cosim's delay is 0.1 ns in the system bench, below the bridges' 1 ns.
+     - d_cosim's delay is 0.1 ns in the system bench, below the bridges' 1 ns. The supply benches, which have no
+       close pin edges, use 3 ns, because shorter delays gave Icarus time reversals while a supply moved.
      - ``system`` runs a no-gap pair and row ``harness_edges``; ``dropout`` row ``dropout_harness_edges``. With the
        old 1 ns delay the same ss_cold run counts 2 errors.
    * - R3-20

@@ -394,7 +394,7 @@ def island(cell, side, cursor, y, wf, l, gate, source, drain):
 # folded-cascode OTA: input pair and current sinks in two-dimensional common centroid
 def ota_sink_folded(cell, lower, upper, bit, rows, top, drive):
     size = {"w_tail": 8, "l_tail": 4, "w_in": 200, "l_in": 15, "w_sink": 40, "l_sink": 20,
-            "w_clamp": 2, "l_clamp": 1, "w_clamp_mirror": 10, "l_clamp_mirror": 0.5, "w_cascode": 4, "l_cascode": 1,
+            "w_clamp": 1, "l_clamp": 4, "w_clamp_mirror": 10, "l_clamp_mirror": 0.5, "w_cascode": 4, "l_cascode": 1,
             "w_mirror": 3, "l_mirror": 14, "w_bias_sink": 1.6, "w_bias_vcn": 0.8, "l_bias": 4,
             "w_diode_vcn": 1, "l_diode_vcn": 20, "w_diode_vcp": 1, "l_diode_vcp": 15}
     size["w_diode_sink"] = size["w_sink"] * 2 / 6.5
