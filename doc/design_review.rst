@@ -236,9 +236,9 @@ and one branch was simulated alone with the kit's mismatch. The table gives the 
    * - R3-16
      - Reworked OTAs could move one array's on edge and not the other's.
      - Function rows at risk
-     - Not met. The wider pads that give the folded bits 45 deg of margin slow the sink gates, so the sink trails by
-       158 ns at tt and 329 ns at ss_cold; the balance holds within 0.66%.
-     - ``system`` row ``edge_matching`` at 100 ns, listed as open.
+     - The folded bits of both arrays carry wider pads for loop margin, so both arrays' edges slow alike: 29 ns apart
+       at tt, 47 ns at ss_cold, 21 ns at ff_hot.
+     - ``system`` row ``edge_matching`` at 100 ns.
    * - R3-17
      - With the drawn block, the model, the logic, the flow and four fault reruns CI would reach 180 to 210 CPU
        minutes.

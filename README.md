@@ -74,24 +74,27 @@ The drawn sink array passes KLayout's and Magic's DRC with no marker and matches
 caught by the strap test, and the planted supply-monitor fault (the avdd pull-up of `hold_vh` left out) is caught
 by `monitor_avdd_threshold`.
 
-The same run failed three rows that are fixed since, with the runs named here:
+The same run failed rows that are fixed since, each confirmed with the `signoff sim` runs named here, on
+2026-12-23 (the mismatch samples were not run again):
 
 - Sink compliance at ff_hot (1.73%). The folded OTA's fold clamps conducted at the normal fold level at ff_hot and
-  cost the loop its gain. They are now long and narrow (w=1, l=4); `sink_dc` at ff_hot on the extracted array gave 0.30%, with
-  full scale 2.552 mA and least DNL -0.18 LSB.
-- Source loop margin at tt and ss_cold (44 deg). The pads of source bits 5 to 7 are 25% wider a side; `source_loop`
-  gave 59.7, 58.7 and 64.3 deg at tt, ss_cold and ff_hot.
-- `powerup` at ss_cold and ff_hot and `dropout` at ss_cold stopped with an Icarus time reversal in d_cosim. The supply benches now give
-  d_cosim a 3 ns delay; `powerup` at ss_cold then ran to the end (leakage 0.42 uA, no early calibration), and
-  `dropout` at ss_cold gave 0.03 uA of leakage, both recalibrations and no harness error. Those two runs and the
-  `source_loop` runs still had the earlier sink fold clamps.
+  cost the loop its gain. They are now long and narrow (w=1, l=4). `sink_dc` at ff_hot on the extracted array gave
+  0.30%, with full scale 2.552 mA and least DNL -0.18 LSB, and `sink_loop` kept 51.1 to 52.9 deg at the three
+  corners.
+- Source loop margin at tt and ss_cold (44 deg). The pads of source bits 5 to 7 are 25% wider a side. `source_loop`
+  gave 59.7, 58.7 and 64.3 deg at tt, ss_cold and ff_hot (those runs still had the earlier sink fold clamps).
+- `powerup` at ss_cold and ff_hot and `dropout` at ss_cold stopped with an Icarus time reversal in d_cosim. The
+  supply benches now give d_cosim a 3 ns delay, and `powerup` at tt and ff_hot, `powerup_late` at ss_cold and
+  `dropout` at tt and ff_hot ran to the end with every row met (leakage at most 0.42 uA, two recalibrations, no
+  harness error). `powerup` and `dropout` at ss_cold ran to the end with the 3 ns delay before the last clamp change.
+- The on-edge difference of the two arrays (158 ns at tt, 329 ns at ss_cold). The wider source pads slow the source
+  gates as much as the sink's, and `system` now gives 29, 47 and 21 ns at tt, ss_cold and ff_hot, with a full-scale
+  balance of 0.067%, 0.14% and 0.053% and a calibrated mismatch of 0.018%, 0.073% and 0.015%.
 
-Three own rows stay open in `signoff/pending`, each with its attempts in `doc/failures/`: the sink overshoot (11.3%
-at code 1 at tt and 20% at code 128 at ss_cold on the extracted array with the final fold clamps), the source
-overshoot (5.3% at code 128 at ss_cold after the wider pads),
-and the on-edge difference of the two arrays (158 ns at tt, 329 ns at ss_cold, 105 ns at ff_hot, because the wider
-pads that give the folded bits their margin slow the sink gates). The real-number model, the logic bench, the
-logic flow and their faults are not built yet.
+Two own rows stay open in `signoff/pending`, each with its attempts in `doc/failures/`: the sink overshoot (11.3% at
+code 1 at tt and 20% at code 128 at ss_cold on the extracted array with the final fold clamps) and the source
+overshoot (5.3% at code 128 at ss_cold). The real-number model, the logic bench, the logic flow and their faults are
+not built yet.
 
 Other figures of the same run: `half_step_ua` is 3.05 to 3.17 uA, the avdd dropout in a cathodic phase leaves
 0.03 uA at tt (`dropout.leak_ua`), and `harness_errors` is 0 at every corner. signoff noted that a system run reached
