@@ -79,8 +79,8 @@ The same run failed rows that are fixed since, each confirmed with the `signoff 
 
 - Sink compliance at ff_hot (1.73%). The folded OTA's fold clamps conducted at the normal fold level at ff_hot and
   cost the loop its gain. They are now long and narrow (w=1, l=4). `sink_dc` at ff_hot on the extracted array gave
-  0.30%, with full scale 2.552 mA and least DNL -0.18 LSB, and `sink_loop` kept 51.1 to 52.9 deg at the three
-  corners.
+  0.30%, with full scale 2.552 mA and least DNL -0.18 LSB (tt 0.010% and -0.14 LSB, ss_cold 0.007% and -0.04 LSB),
+  and `sink_loop` kept 51.1 to 52.9 deg at the three corners.
 - Source loop margin at tt and ss_cold (44 deg). The pads of source bits 5 to 7 are 25% wider a side. `source_loop`
   gave 59.7, 58.7 and 64.3 deg at tt, ss_cold and ff_hot (those runs still had the earlier sink fold clamps).
 - `powerup` at ss_cold and ff_hot and `dropout` at ss_cold stopped with an Icarus time reversal in d_cosim. The
