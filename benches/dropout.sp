@@ -14,7 +14,7 @@ Riref iref 0 100meg
 Vvcal vcal_level 0 2.5
 Rvcal vcal_level vcal 10
 
-* electrode returned with vh, because the source drains meet the vh well
+* electrode model; vh stays up throughout, so the return is a fixed 2.25 V
 Vprobe_sink electrode isink 0
 Vprobe_src isrc electrode 0
 Rseries electrode cdl 400

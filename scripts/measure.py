@@ -194,14 +194,20 @@ def kick(time, reference, edge, stop):
     return largest
 
 
+def named_table(path):
+    """Names and rows of a wrdata file whose header names every column."""
+    names, rows = read_table(path)
+    if len(names) != len(rows[0]):
+        raise MeasureError(f"{path}: {len(names)} names for {len(rows[0])} columns")
+    return names, rows
+
+
 def columns(path, wanted):
     """Columns of a wrdata file by their header names."""
-    names, rows = read_table(path)
+    names, rows = named_table(path)
     missing = [name for name in wanted if name not in names]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} in header {' '.join(names) or '(none)'}")
-    if len(names) != len(rows[0]):
-        raise MeasureError(f"{path}: {len(names)} names for {len(rows[0])} columns")
     return [[row[names.index(name)] for row in rows] for name in wanted]
 
 
@@ -218,11 +224,9 @@ def run_settle(path):
 
 
 def run_leak(path, *minimums):
-    names, rows = read_table(path)
+    names, rows = named_table(path)
     if not minimums:
         raise MeasureError("leak needs the minimum of each supply as NAME=VOLTS")
-    if len(names) != len(rows[0]):
-        raise MeasureError(f"{path}: {len(names)} names for {len(rows[0])} columns")
     supplies, levels = [], []
     for word in minimums:
         name, _, value = word.partition("=")
