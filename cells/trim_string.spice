@@ -327,7 +327,8 @@ XMt5_0o vref_source trim_b5 sel4_1 vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=
 
 * decoupling to vh, 20 pF
 * Referenced to vh because vref_source must follow vh. With the tap tree's ~10 kohm it
-* settles a 16-code trial in well under a microsecond and absorbs the OTA input kick.
+* settles a 16-code trial in well under a microsecond. The follower after it drives the
+* source OTAs, so their input kick does not reach this node.
 XCdec0 vref_source vh sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCdec1 vref_source vh sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCdec2 vref_source vh sky130_fd_pr__cap_mim_m3_1 w=50 l=50

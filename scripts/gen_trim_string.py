@@ -46,7 +46,8 @@ for bit in range(6):
 add("")
 add("* decoupling to vh, 20 pF")
 add("* Referenced to vh because vref_source must follow vh. With the tap tree's ~10 kohm it")
-add("* settles a 16-code trial in well under a microsecond and absorbs the OTA input kick.")
+add("* settles a 16-code trial in well under a microsecond. The follower after it drives the")
+add("* source OTAs, so their input kick does not reach this node.")
 for i in range(4):
     add(f"XCdec{i} vref_source vh sky130_fd_pr__cap_mim_m3_1 w=50 l=50")
 add("")
