@@ -67,7 +67,7 @@ let rcal = (2.5 - v(rep)) / 1e-6
 let gain = 4e-3 / rcal
 echo "rcal_replica_ohm = $&rcal"
 alter Gin gain = $&gain
-tran 0.5n 16u
+tran 2n 16u
 
 let half = v(dvdd)[0] / 2
 let diff = v(cal) - v(vcal)

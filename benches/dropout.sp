@@ -22,9 +22,12 @@ Cdl cdl return 1u
 Rct cdl return 1meg
 Vreturn return 0 2.25
 
+* Take the 1 MHz clock from a sine generator, squared by the pin buffer, because a
+* pulse source's corners cost about 40% of the run's time points.
+Vclk clk_src 0 sin({dvdd/2} {dvdd/2} 1meg 0 0 180)
+
 * Release reset from a bench level that does not follow dvdd, so only supply_ok
 * can reset the control. Code 255, a cathodic phase at 55 us and an anodic one at 150 us.
-Vclk clk_src 0 pulse(0 {dvdd} 0.5u 2n 2n 0.498u 1u)
 Vrst rst_src 0 pwl(0 0 2u 0 2.002u {dvdd})
 Vsink_on sink_on_src 0 pwl(0 0 55u 0 55.002u {dvdd} 115u {dvdd} 115.002u 0)
 Vsrc_on src_on_src 0 pwl(0 0 150u 0 150.002u {dvdd} 210u {dvdd} 210.002u 0)

@@ -30,9 +30,12 @@ Cdl cdl return 1u
 Rct cdl return 1meg
 Ereturn return 0 vh 0 {2.25/vh}
 
+* Take the 1 MHz clock from a sine generator, squared by the pin buffer, because a
+* pulse source's corners cost about 40% of the run's time points.
+Vclk clk_src 0 sin({dvdd/2} {dvdd/2} 1meg 0 0 180)
+
 * Release reset from a bench level that does not follow dvdd, so only supply_ok
 * can hold the control in reset. Both phases are asked for at code 255 throughout.
-Vclk clk_src 0 pulse(0 {dvdd} 0.5u 2n 2n 0.498u 1u)
 Vrst rst_src 0 {dvdd}
 Rclk clk_src clk_in 50
 Rrst rst_src rst_n 50

@@ -1,5 +1,7 @@
 Sink array DC: full scale, output compliance and all 256 codes
 
+.param hold=8u
+
 * supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -15,17 +17,32 @@ Xreference avdd vh 0 iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim
 + vref_sink vref_source pbias nbias ihalf reference
 Vhalf ihalf 0 2.5
 
+* code bits in Gray order, one code per hold interval
+* Every code is read at the end of a transient hold instead of from an operating point,
+* because every operating point of the extracted array needs gmin stepping from its
+* junction defaults (about 2 s a code). Interval n holds code n xor n/2, so one branch
+* switches at a time; bits 0 to 6 then step together to reach full scale.
+Vcode0 code0 full0 pulse(0 {dvdd} {1*hold} 1n 1n {2*hold-1n} {4*hold} 64)
+Vcode1 code1 full1 pulse(0 {dvdd} {2*hold} 1n 1n {4*hold-1n} {8*hold} 32)
+Vcode2 code2 full2 pulse(0 {dvdd} {4*hold} 1n 1n {8*hold-1n} {16*hold} 16)
+Vcode3 code3 full3 pulse(0 {dvdd} {8*hold} 1n 1n {16*hold-1n} {32*hold} 8)
+Vcode4 code4 full4 pulse(0 {dvdd} {16*hold} 1n 1n {32*hold-1n} {64*hold} 4)
+Vcode5 code5 full5 pulse(0 {dvdd} {32*hold} 1n 1n {64*hold-1n} {128*hold} 2)
+Vcode6 code6 full6 pulse(0 {dvdd} {64*hold} 1n 1n {128*hold-1n} {256*hold} 1)
+Vcode7 code7 0 pwl(0 0 {128*hold} 0 {128*hold+1n} {dvdd})
+
+* Each bit's last pulse has ended before 256 holds, where this step sets the bit again.
+Vfull0 full0 0 pwl(0 0 {256*hold} 0 {256*hold+1n} {dvdd})
+Vfull1 full1 0 pwl(0 0 {256*hold} 0 {256*hold+1n} {dvdd})
+Vfull2 full2 0 pwl(0 0 {256*hold} 0 {256*hold+1n} {dvdd})
+Vfull3 full3 0 pwl(0 0 {256*hold} 0 {256*hold+1n} {dvdd})
+Vfull4 full4 0 pwl(0 0 {256*hold} 0 {256*hold+1n} {dvdd})
+Vfull5 full5 0 pwl(0 0 {256*hold} 0 {256*hold+1n} {dvdd})
+Vfull6 full6 0 pwl(0 0 {256*hold} 0 {256*hold+1n} {dvdd})
+
 * code bits and cal_sel through kit buffers and shifters to avdd
 .include control_path.inc
 Vhold hold 0 0
-Vcode0 code0 0 dc 0
-Vcode1 code1 0 dc 0
-Vcode2 code2 0 dc 0
-Vcode3 code3 0 dc 0
-Vcode4 code4 0 dc 0
-Vcode5 code5 0 dc 0
-Vcode6 code6 0 dc 0
-Vcode7 code7 0 dc 0
 Xpath0 dvdd avdd hold code0 en0 en_b0 control_path
 Xpath1 dvdd avdd hold code1 en1 en_b1 control_path
 Xpath2 dvdd avdd hold code2 en2 en_b2 control_path
@@ -41,114 +58,107 @@ Xpath_cal dvdd avdd hold cal_code cal_sel cal_sel_b control_path
 Xarray avdd 0 vref_sink pbias en0 en1 en2 en3 en4 en5 en6 en7
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isink cal hold sink_array
 
-* output held by a source; calibration node at its bench level through 2.5 kOhm
-Voutput isink 0 dc 2.5
+* output at 2.5 V through the codes, then five levels from 0.8 to 4.5 V at full scale
+* Each level is held for four holds, because at ff_hot the output still drifted by
+* 0.023 LSB over the last quarter of a second hold.
+Voutput isink 0 pwl(0 2.5 {258*hold} 2.5 {258*hold+1u} 0.8 {262*hold} 0.8 {262*hold+1u} 1.5
++ {266*hold} 1.5 {266*hold+1u} 2.5 {270*hold} 2.5 {270*hold+1u} 3.5 {274*hold} 3.5
++ {274*hold+1u} 4.5)
+
+* calibration node at its bench level through 2.5 kOhm
 Rcal cal cal_level 2.5k
 Vcal_level cal_level 0 2.5
+
+.save i(voutput) i(vavdd) v(avdd) v(vref_sink) v(xarray.gate_out7) v(xarray.top7) v(xarray.top0)
++ v(xarray.xota0.tail) v(xarray.xota0.right) v(xarray.xota7.tail) v(xarray.xota7.right)
+
+* Use gear, because trapezoidal integration rings at the largest step on settled codes.
+.option method=gear bypass=1 itl4=20 trtol=15
+.tran 100n {278*hold} 0 {hold/10}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* results kept across operating points
-setplot const
-let level = 0
-let low = 0
-let high = 0
-let currents = vector(256)
-let index = 0
-
 * Deselect the transient operating point, so a start that Newton, gmin and source
 * stepping cannot solve fails the run instead of returning an unsettled state.
 optran 1 1 1 0 10u 0
 
-* quiescent current at code 0
-op
-let iq_avdd_ua = -i(vavdd)*1e6
-print iq_avdd_ua
-let vref_sink_mv = v(vref_sink)*1e3
-print vref_sink_mv
-let const.level[0] = v(dvdd)
+run
+linearize i(voutput) i(vavdd) v(avdd) v(vref_sink) v(xarray.gate_out7) v(xarray.top7) v(xarray.top0) v(xarray.xota0.tail) v(xarray.xota0.right) v(xarray.xota7.tail) v(xarray.xota7.right)
+set sweep = $curplot
 
-* full scale at 2.5 V
-let level = const.level
-alter vcode0 dc = $&level
-alter vcode1 dc = $&level
-alter vcode2 dc = $&level
-alter vcode3 dc = $&level
-alter vcode4 dc = $&level
-alter vcode5 dc = $&level
-alter vcode6 dc = $&level
-alter vcode7 dc = $&level
-op
-let fs_ma = -i(voutput)*1e3
-let gate_v = v(xarray.gate_out7)
-let steer_margin_v = v(avdd) - v(xarray.gate_out7)
-let vref_mv = v(vref_sink)*1e3
-let sense7_mv = v(xarray.top7)*1e3
-let sense0_mv = v(xarray.top0)*1e3
-print fs_ma gate_v steer_margin_v vref_mv sense7_mv sense0_mv
+* results kept across plots
+setplot const
+let currents = vector(256)
+let drift = vector(256)
+setplot $sweep
+let output = -i(voutput)
+let per = floor((length(time) - 1)/278)
 
-* source-drain voltage of the sensing input device, small and large pairs
-let pair_vsd0_v = v(xarray.xota0.tail) - v(xarray.xota0.right)
-let pair_vsd7_v = v(xarray.xota7.tail) - v(xarray.xota7.right)
-print pair_vsd0_v pair_vsd7_v
+* quiescent current and reference at code 0
+let last = per - 1
+let iq_avdd_ua = -1e6*i(vavdd)[last]
+let vref_sink_mv = 1e3*v(vref_sink)[last]
+print iq_avdd_ua vref_sink_mv
+
+* read every code at the end of its hold, and its drift over the last quarter
+let index = 0
+while index < 256
+  let target = 0
+  let weight = 1
+  while weight < 256
+    let target = target + weight*abs(floor(index/weight) - 2*floor(index/(2*weight)) - floor(index/(2*weight)) + 2*floor(index/(4*weight)))
+    let weight = 2*weight
+  end
+  let last = (index + 1)*per - 1
+  let const.currents[target] = output[last]
+  let const.drift[target] = output[last] - output[last - floor(per/4)]
+  let index = index + 1
+end
+
+* full scale at 2.5 V, with the steering headroom and the input pairs' source-drain voltage
+let last = 258*per - 1
+let fs_ma = 1e3*output[last]
+let gate_v = v(xarray.gate_out7)[last]
+let steer_margin_v = v(avdd)[last] - gate_v
+let vref_mv = 1e3*v(vref_sink)[last]
+let sense7_mv = 1e3*v(xarray.top7)[last]
+let sense0_mv = 1e3*v(xarray.top0)[last]
+let pair_vsd0_v = v(xarray.xota0.tail)[last] - v(xarray.xota0.right)[last]
+let pair_vsd7_v = v(xarray.xota7.tail)[last] - v(xarray.xota7.right)[last]
+print gate_v steer_margin_v vref_mv sense7_mv sense0_mv pair_vsd0_v pair_vsd7_v
 
 * compliance over five output levels from 0.8 to 4.5 V
-setplot const
-compose outputs values 0.8 1.5 2.5 3.5 4.5
-let low = 1
-let high = 0
+let ends = vector(6)
+let levels = vector(5)
+let ends[0] = output[last] - output[last - floor(per/4)]
 let step = 0
-while const.step < 5
-  let output_v = const.outputs[const.step]
-  alter voutput dc = $&output_v
-  op
-  let current = -i(voutput)
-  echo "compliance point at $&output_v V: $&current A"
-  if current < const.low
-    let const.low = current
-  end
-  if current > const.high
-    let const.high = current
-  end
-  let const.step = const.step + 1
-  destroy $curplot
+while step < 5
+  let last = (262 + 4*step)*per - 1
+  let levels[step] = output[last]
+  let ends[step + 1] = output[last] - output[last - floor(per/4)]
+  let step = step + 1
 end
-let compliance_pct = (const.high - const.low)/const.low*100
-print compliance_pct
-alter voutput dc = 2.5
+let compliance_pct = 100*(vecmax(levels) - vecmin(levels))/vecmin(levels)
 
-* every code, stepped in one session
-while const.index < 256
-  let bit_level = (floor(const.index/1) - 2*floor(const.index/2))*const.level
-  alter vcode0 dc = $&bit_level
-  let bit_level = (floor(const.index/2) - 2*floor(const.index/4))*const.level
-  alter vcode1 dc = $&bit_level
-  let bit_level = (floor(const.index/4) - 2*floor(const.index/8))*const.level
-  alter vcode2 dc = $&bit_level
-  let bit_level = (floor(const.index/8) - 2*floor(const.index/16))*const.level
-  alter vcode3 dc = $&bit_level
-  let bit_level = (floor(const.index/16) - 2*floor(const.index/32))*const.level
-  alter vcode4 dc = $&bit_level
-  let bit_level = (floor(const.index/32) - 2*floor(const.index/64))*const.level
-  alter vcode5 dc = $&bit_level
-  let bit_level = (floor(const.index/64) - 2*floor(const.index/128))*const.level
-  alter vcode6 dc = $&bit_level
-  let bit_level = (floor(const.index/128) - 2*floor(const.index/256))*const.level
-  alter vcode7 dc = $&bit_level
-  op
-  let const.currents[const.index] = -i(voutput)
-  let const.index = const.index + 1
-  destroy $curplot
+* Fail on any hold that was still moving, so an unsettled code never reaches the data.
+let lsb = (const.currents[255] - const.currents[0])/255
+let settle_drift_lsb = vecmax(abs(const.drift))/lsb
+let output_drift_lsb = vecmax(abs(ends))/lsb
+print settle_drift_lsb output_drift_lsb
+if settle_drift_lsb > 0.02 | output_drift_lsb > 0.02
+  echo "Error: a hold ended before the output current settled"
+else
+  print fs_ma compliance_pct
+
+  * write codes for the DNL script
+  setplot new
+  let code = vector(256)
+  let current = const.currents
+  setscale code
+  wrdata sink_dc_codes.txt current
 end
-
-* write codes for the DNL script
-setplot new
-let code = vector(256)
-let current = const.currents
-setscale code
-wrdata sink_dc_codes.txt current
 .endc
 
 .end

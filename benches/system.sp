@@ -21,7 +21,10 @@ Vreturn return 0 2.25
 
 * bench pins: idle window at code 0, a full-scale pair with a 10 us gap, then a
 * code-128 pair with no gap, whose anodic edge meets the cathodic one
-Vclk clk_src 0 pulse(0 {dvdd} 0.5u 2n 2n 0.498u 1u)
+* The clock stops after 57 cycles, once calibration is done, because after done the
+* control gates the pulses without a register. Its edges would otherwise cost half of
+* the run's time points.
+Vclk clk_src 0 pulse(0 {dvdd} 0.5u 2n 2n 0.498u 1u 57)
 Vrst rst_src 0 pwl(0 0 1u 0 1.002u {dvdd})
 Vsink_on sink_on_src 0 pwl(0 0 52u 0 52.002u {dvdd} 56u {dvdd} 56.002u 0
 + 58.37u 0 58.372u {dvdd} 118.37u {dvdd} 118.372u 0
