@@ -40,9 +40,11 @@ Iinject_cal7 0 xsource.gc7 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* Deselect the transient operating point, so a start that Newton, gmin and source
-* stepping cannot solve fails the run instead of returning an unsettled state.
-optran 1 1 1 0 10u 0
+* Deselect the transient operating point, so a start that gmin and source stepping
+* cannot solve fails the run instead of returning an unsettled state. Each ac analysis
+* solves its operating point from the start again, and every one of them needs gmin
+* stepping, so the plain Newton try is skipped.
+optran 0 1 1 0 10u 0
 
 * operating point and logic level
 op
