@@ -25,10 +25,21 @@ XMsrc_r3 src_r2 psrc vh vh sky130_fd_pr__pfet_g5v0d10v5 w={w_src} l=20 ad={0.5*w
 
 * fold clamps
 * While the branch is off, inn sits at vh and one input takes the whole tail,
-* more than its source. The clamps keep that fold from winding far down, so the
-* cascode turns back on quickly at the on edge.
-XMclamp_l fold_l fold_l vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
-XMclamp_r fold_r fold_r vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+* more than its source. A copy of the cascode (det) cuts off once its fold winds
+* down, and its sink then turns the clamp on until the fold is back. The copy
+* shares vcp, so the release tracks the fold level over corners.
+XMdet_l fold_l vcp det_l vh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17
+XMdet_r fold_r vcp det_r vh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17
+
+* detector sinks, about 0.12 uA, long for small mismatch
+XMsink_l1 det_l nbias sink_l vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
+XMsink_l2 sink_l nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
+XMsink_r1 det_r nbias sink_r vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
+XMsink_r2 sink_r nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
+
+* clamps, long so they leak below 30 nA at ff_hot, where the fold sits only 0.9 V below vh
+XMclamp_l fold_l det_l vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
+XMclamp_r fold_r det_r vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
 
 * mirror clamp
 * With the left input off, the left cascode pushes the whole source current into

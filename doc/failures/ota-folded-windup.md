@@ -10,4 +10,4 @@ While a branch is off, its sense node sits at the rail, so one input device take
 Each fold has a clamp that catches the surplus current (a PMOS with gate and drain on vss on the sink side, a PMOS diode from vh on the source side), and the mirror gate has a follower clamp that feeds the cascode once the gate has moved about 0.4 V. The clamps are off by several hundred millivolts at the operating point and leak below 3 nA at tt. With an ideal reference the overshoot at tt fell to 4.6% (code 128) and 3.1% (code 255) on the sink side, and to 4.7% and 3.3% on the source side.
 
 ## Still open
-At ss_cold the source side still overshoots by 11.7% at code 128 and 6.8% at code 255 with an ideal reference, because the source clamps turn on late at −20 °C. The clamps slow the sink's slewing, so at ss_cold the sink reaches half of full scale about 510 ns after the code edge against about 330 ns for the source, beyond the 100 ns allowed between the two edges.
+At ss_cold the source side overshot by 11.7% at code 128 and 6.8% at code 255 with an ideal reference, because the diode clamps turned on late at −20 °C. The source folds now have clamps released by a copy of their cascode, which track the fold level over corners; the source overshoot is below 1.1% at every corner (see the note on the source overshoot at ss_cold). The clamps slow the sink's slewing, so at ss_cold the sink reached half of full scale about 510 ns after the code edge against about 330 ns for the source, beyond the 100 ns allowed between the two edges; wider gate pads in the folded bits of both arrays later brought the edges back together.
