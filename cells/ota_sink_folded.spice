@@ -6,7 +6,7 @@
 * at its gate. inp takes vref_sink, inn the sensed resistor top; out rises when
 * inn < inp. The input well goes to avdd as in ota_sink.
 .subckt ota_sink_folded avdd vss inp inn out pbias
-+ w_tail=8 w_in=200 l_in=15 w_sink=40 w_mirror=3 l_mirror=14
++ w_tail=8 w_in=200 l_in=15 w_sink=40 w_mirror=6.75 l_mirror=14
 
 * tail, 10 uA from pbias
 XMtail tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_tail} l=4 ad={0.5*w_tail} as={0.5*w_tail} pd={2*(w_tail+0.5)} ps={2*(w_tail+0.5)}
@@ -15,8 +15,11 @@ XMtail tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_tail} l=4 ad={0.5*
 XMin_p left inp tail avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_in} l={l_in} ad={0.5*w_in} as={0.5*w_in} pd={2*(w_in+0.5)} ps={2*(w_in+0.5)}
 XMin_n right inn tail avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_in} l={l_in} ad={0.5*w_in} as={0.5*w_in} pd={2*(w_in+0.5)} ps={2*(w_in+0.5)}
 
-* current sinks, about 7 uA; three l=20 devices in series (the kit's longest bin),
+* current sinks, about 10.6 uA; three l=20 devices in series (the kit's longest bin),
 * so their gm and offset share stay small
+* Each sink carries more than the whole tail current. An input that takes the
+* whole tail at the on edge then never cuts its cascode off, so the fold holds its
+* level instead of winding up towards the tail.
 XMsink_l1 left nsink sink_l1 vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink} l=20 ad={0.5*w_sink} as={0.5*w_sink} pd={2*(w_sink+0.5)} ps={2*(w_sink+0.5)}
 XMsink_l2 sink_l1 nsink sink_l2 vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink} l=20 ad={0.5*w_sink} as={0.5*w_sink} pd={2*(w_sink+0.5)} ps={2*(w_sink+0.5)}
 XMsink_l3 sink_l2 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink} l=20 ad={0.5*w_sink} as={0.5*w_sink} pd={2*(w_sink+0.5)} ps={2*(w_sink+0.5)}
@@ -43,14 +46,15 @@ XMclamp_mirror avdd vcn mirror vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 
 XMcas_l mirror vcn left vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XMcas_r out vcn right vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 
-* PMOS mirror with wide-swing cascodes; small, because its gate is a signal node
+* PMOS mirror with wide-swing cascodes, about 5.6 uA; as narrow as the cold corner
+* allows, because its gate is a signal node and its swing sets the overshoot
 XMmir_l mir_l mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
 XMmir_r mir_r mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
 XMpcas_l mirror vcp mir_l avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XMpcas_r out vcp mir_r avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 
-* sink bias, 2 uA into a stack of the sinks' length
-XMbias_sink nsink pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=4 ad=0.8 as=0.8 pd=4.2 ps=4.2
+* sink bias, 3.25 uA into a stack of the sinks' length
+XMbias_sink nsink pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.6 l=4 ad=1.3 as=1.3 pd=6.2 ps=6.2
 XMdiode_sink1 nsink nsink diode_sink1 vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink*2/6.5} l=20 ad={w_sink/6.5} as={w_sink/6.5} pd={2*(w_sink*2/6.5+0.5)} ps={2*(w_sink*2/6.5+0.5)}
 XMdiode_sink2 diode_sink1 nsink diode_sink2 vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink*2/6.5} l=20 ad={w_sink/6.5} as={w_sink/6.5} pd={2*(w_sink*2/6.5+0.5)} ps={2*(w_sink*2/6.5+0.5)}
 XMdiode_sink3 diode_sink2 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink*2/6.5} l=20 ad={w_sink/6.5} as={w_sink/6.5} pd={2*(w_sink*2/6.5+0.5)} ps={2*(w_sink*2/6.5+0.5)}
@@ -60,7 +64,7 @@ XMbias_vcn vcn pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=4 ad=0.4 as=
 XMdiode_vcn1 vcn vcn diode_vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
 XMdiode_vcn2 diode_vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
 
-* PMOS cascode bias, 1 uA from a long diode, copied off the sink bias
+* PMOS cascode bias, 1.6 uA from a long diode, copied off the sink bias
 XMdiode_vcp vcp vcp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=15 ad=0.5 as=0.5 pd=3 ps=3
 XMbias_vcp1 vcp nsink bias_vcp1 vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink/6.5} l=20 ad={0.5*w_sink/6.5} as={0.5*w_sink/6.5} pd={2*(w_sink/6.5+0.5)} ps={2*(w_sink/6.5+0.5)}
 XMbias_vcp2 bias_vcp1 nsink bias_vcp2 vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink/6.5} l=20 ad={0.5*w_sink/6.5} as={0.5*w_sink/6.5} pd={2*(w_sink/6.5+0.5)} ps={2*(w_sink/6.5+0.5)}

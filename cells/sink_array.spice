@@ -93,7 +93,9 @@ Xunit2_0 top2 sense2_1 vss sink_unit
 Xunit2_1 sense2_1 bottom2 vss sink_unit
 
 * bit 1
-Xota1 avdd vss vref_sink top1 drive1 pbias ota_sink w_in=80 l_in=2
+* Bits 0 and 1 have a quarter of the input pair. Their 10 and 20 kOhm sense nodes
+* see the pair's gate capacitance, and their offset is a small fraction of an LSB.
+Xota1 avdd vss vref_sink top1 drive1 pbias ota_sink w_in=20 l_in=2
 Xbranch1 avdd vss en_b1 cal_sel cal_sel_b hold_vh drive1
 + gate_out1 pass_gate_out1 gate_cal1 pass_gate_cal1 isink cal top1 bottom1
 + sink_branch w_pass=4 pad=37.89 top_w=1 top_l=8 bottom_w=0.3 bottom_l=57.6
@@ -104,7 +106,7 @@ Xunit1_2 sense1_2 sense1_3 vss sink_unit
 Xunit1_3 sense1_3 bottom1 vss sink_unit
 
 * bit 0
-Xota0 avdd vss vref_sink top0 drive0 pbias ota_sink w_in=80 l_in=2
+Xota0 avdd vss vref_sink top0 drive0 pbias ota_sink w_in=20 l_in=2
 Xbranch0 avdd vss en_b0 cal_sel cal_sel_b hold_vh drive0
 + gate_out0 pass_gate_out0 gate_cal0 pass_gate_cal0 isink cal top0 bottom0
 + sink_branch w_pass=2 pad=37.92 top_w=1 top_l=8 bottom_w=0.3 bottom_l=115.2

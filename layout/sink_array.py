@@ -318,12 +318,15 @@ def force_width(bit):
 
 
 # symmetric OTA: loads and mirror legs in common centroid, input pair ABBA over BAAB
+# The small pair of bits 0 and 1 keeps the finger count of the full one, so its rows
+# stay as long and the gate pads still fit over the branch.
 def ota_sink(cell, lower, upper, bit, rows, top, drive):
-    size = {"w_tail": 6.4, "l_tail": 4, "w_in": 80, "l_in": 2, "w_load": 10, "l_load": 12, "w_mirror": 12,
-            "l_mirror": 8}
+    size = {"w_tail": 6.4, "l_tail": 4, "w_in": 20 if bit <= 1 else 80, "l_in": 2, "w_load": 10, "l_load": 12,
+            "w_mirror": 12, "l_mirror": 8}
     y_n1, y_n2 = rows["lower"][:2]
     y_p, y_p2 = rows["upper"][:2]
-    fingers, finger = pair_fingers(size["w_in"], 2)
+    fingers, _ = pair_fingers(80, 2)
+    finger = snap(size["w_in"] / (2 * fingers))
 
     # place loads and mirror legs, two rows (L R D T / T D R L)
     order = [("vss", "left", "left"), ("vss", "right", "right"), ("vss", drive, "left"), ("vss", "turn", "right")]
@@ -395,7 +398,7 @@ def island(cell, side, cursor, y, wf, l, gate, source, drain):
 def ota_sink_folded(cell, lower, upper, bit, rows, top, drive):
     size = {"w_tail": 8, "l_tail": 4, "w_in": 200, "l_in": 15, "w_sink": 40, "l_sink": 20,
             "w_clamp": 1, "l_clamp": 4, "w_clamp_mirror": 10, "l_clamp_mirror": 0.5, "w_cascode": 4, "l_cascode": 1,
-            "w_mirror": 3, "l_mirror": 14, "w_bias_sink": 1.6, "w_bias_vcn": 0.8, "l_bias": 4,
+            "w_mirror": 6.75, "l_mirror": 14, "w_bias_sink": 2.6, "w_bias_vcn": 0.8, "l_bias": 4,
             "w_diode_vcn": 1, "l_diode_vcn": 20, "w_diode_vcp": 1, "l_diode_vcp": 15}
     size["w_diode_sink"] = size["w_sink"] * 2 / 6.5
     size["w_bias_vcp"] = size["w_sink"] / 6.5
