@@ -59,14 +59,15 @@ crossings: setup rtl
 	done; done; exit $$status
 
 # Twenty fixed-seed mismatch samples of the array and reference benches at tt, outside CI
+# (JOBS=N limits the cores)
 MISMATCH_BENCHES := sink_dc source_dc reference_check
 
-mismatch-record: setup rtl
+mismatch-record: setup rtl layout
 	@mkdir -p build
 	@date -u +"mismatch record run on %Y-%m-%d %H:%M UTC" > build/mismatch.log
 	@for bench in $(MISMATCH_BENCHES); do \
 	  echo "== $$bench, 20 samples at tt" | tee -a build/mismatch.log; \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 >> build/mismatch.log 2>&1 || echo "$$bench failed" | tee -a build/mismatch.log; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 $(if $(JOBS),-j $(JOBS)) >> build/mismatch.log 2>&1 || echo "$$bench failed" | tee -a build/mismatch.log; \
 	done
 
 clean:

@@ -28,11 +28,11 @@ XMsink_r2 sink_r1 nsink sink_r2 vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink} l=20
 XMsink_r3 sink_r2 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink} l=20 ad={0.5*w_sink} as={0.5*w_sink} pd={2*(w_sink+0.5)} ps={2*(w_sink+0.5)}
 
 * fold clamps
-* While the branch is off, inn sits at 0 V and one input takes the whole tail,
-* more than its sink. The clamps hold that fold a few tenths of a volt above its
-* level, so the cascode turns back on quickly at the on edge. They are long and
-* narrow, because at ff_hot a w=2 l=1 clamp conducted at the normal fold level and
-* cost the loop its gain (1.7% compliance error).
+* While the branch is off, inn sits at 0 V and one input takes the whole tail. The
+* sinks carry more, so the fold holds its level; the clamps only limit a fold whose
+* sink has fallen below the tail. They are long and narrow, because at ff_hot a
+* w=2 l=1 clamp conducted at the normal fold level and cost the loop its gain (1.7%
+* compliance error).
 XMclamp_l vss vss left left sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XMclamp_r vss vss right right sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 

@@ -149,15 +149,18 @@ and one branch was simulated alone with the kit's mismatch. The table gives the 
      - Blocks the offset rework
      - ``vref_buffer`` drives the sink OTAs' inputs from the string tap, and ``vref_follower`` drives the source
        OTAs' inputs from the trim tap. Each offset is common to its array (buffer 3 sigma 1.5 mV over 20 samples).
-     - ``sink_step`` and ``source_step`` print ``overshoot_pct`` and ``vref_kick_mv``; rows ``sink_overshoot`` and
-       ``source_overshoot`` at 5%, both listed as open (the extracted wiring of bit 0 and the folded OTAs' windup in
-       the cold), row ``vref_buffer_offset_mc``.
+       The folded OTAs then wound up at the on edge: the sink's fold sinks now carry more than the tail current,
+       the source folds have clamps released by a copy of their cascode, and sink bits 0 and 1 have a quarter of
+       the input pair against their extracted sense-node wiring.
+     - ``sink_step`` and ``source_step`` print ``overshoot_pct`` and ``vref_kick_mv``; rows ``sink_overshoot``
+       (extracted) and ``source_overshoot`` at 5%, and ``vref_buffer_offset_mc``.
    * - R3-2
      - The sink OTA had 1.17 mV of offset sigma in bits 5 to 7 and the source OTA about 1.5 mV, against 0.4 mV.
      - Stretch rows fail, binding DNL at risk
      - Bits 5 to 7 of both arrays use folded cascodes (``ota_sink_folded``, ``ota_source_folded``) whose large input
-       pairs and long current sinks sit outside the signal path. Their pads are wider, for loop margin, and the sink's
-       fold clamps are long and narrow, so they stay off at ff_hot.
+       pairs and long current sinks sit outside the signal path. Their pads are wider, for loop margin. The sink's
+       fold sinks carry more than the tail, so its folds hold their level, and the source's fold clamps are
+       released by a copy of the cascode, so they stay off in operation at ff_hot.
      - ``sink_dc`` and ``source_dc`` print ``msb_error_lsb`` beside the stretch rows; ``make mismatch-record`` runs
        20 samples at tt outside CI (``doc/mismatch-record.md``).
    * - R3-3
