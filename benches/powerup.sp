@@ -1,6 +1,7 @@
 InitBalanceDAC supply ramp orders
 .include ../cells/initbalancedac.spice
 .include control_harness.inc
+.include supply_setup.inc
 
 * six ramp orders of 40 us each, every supply off between them
 Vavdd avdd 0 pwl(0 0 1u 0 9u {vdd} 31u {vdd} 35u 0 41u 0
@@ -16,12 +17,6 @@ Vvh vh 0 pwl(0 0 19u 0 27u {vh} 31u {vh} 35u 0 50u 0
 + 115u 0 130u 0 138u {vh} 151u {vh} 155u 0 161u 0
 + 169u {vh} 191u {vh} 195u 0 201u 0 209u {vh} 231u {vh} 235u 0)
 
-* bench levels
-Iiref 0 iref 10u
-Riref iref 0 100meg
-Vvcal vcal_level 0 2.5
-Rvcal vcal_level vcal 10
-
 * electrode returned with vh, because the source drains meet the vh well
 Vprobe_sink electrode isink 0
 Vprobe_src isrc electrode 0
@@ -30,28 +25,13 @@ Cdl cdl return 1u
 Rct cdl return 1meg
 Ereturn return 0 vh 0 {2.25/vh}
 
-* Take the 1 MHz clock from a sine generator, squared by the pin buffer, because a
-* pulse source's corners cost about 40% of the run's time points.
-Vclk clk_src 0 sin({dvdd/2} {dvdd/2} 1meg 0 0 180)
-
 * Release reset from a bench level that does not follow dvdd, so only supply_ok
 * can hold the control in reset. Both phases are asked for at code 255 throughout.
 Vrst rst_src 0 {dvdd}
-Rclk clk_src clk_in 50
 Rrst rst_src rst_n 50
-Xbuf_clk clk_in 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_4
 Vhigh high 0 {dvdd}
 Rsink_on high sink_on 50
 Rsrc_on high src_on 50
-Xcontrol clk rst_n supply_ok sink_on src_on cmp high high high high high high high high
-+ done cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 half_step cal_sel
-+ src_en7 src_en6 src_en5 src_en4 src_en3 src_en2 src_en1 src_en0
-+ sink_en7 sink_en6 sink_en5 sink_en4 sink_en3 sink_en2 sink_en1 sink_en0 control_harness cosim_delay=3n
-
-Xdut avdd dvdd vh 0 iref vcal isink isrc
-+ sink_en0 sink_en1 sink_en2 sink_en3 sink_en4 sink_en5 sink_en6 sink_en7
-+ src_en0 src_en1 src_en2 src_en3 src_en4 src_en5 src_en6 src_en7
-+ cal_sel half_step trim0 trim1 trim2 trim3 trim4 trim5 cmp_clk cmp supply_ok initbalancedac
 
 .control
 set wr_singlescale
