@@ -56,7 +56,9 @@ Vcal_level cal_level 0 2.5
 + v(xarray.xota0.tail) v(xarray.xota0.right) v(xarray.xota7.tail) v(xarray.xota7.right)
 
 * Use gear, because trapezoidal integration rings at the largest step on settled codes.
-.option method=gear bypass=1 itl4=20 trtol=15
+* Device bypass stays off: on this array it left 0.02 LSB of step-to-step jitter at
+* full scale, as large as the settling check.
+.option method=gear itl4=20 trtol=15
 .tran 100n {278*hold} 0 {hold/10}
 
 .control
