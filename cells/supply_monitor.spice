@@ -51,6 +51,9 @@ XRaa avdd xta vss sky130_fd_pr__res_high_po w=0.35 l=602
 XRha xta xa vss sky130_fd_pr__res_high_po w=0.35 l=22
 XMha xta oka xa vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XRba xa vss vss sky130_fd_pr__res_high_po w=0.35 l=625
+* Speed up the tap with a capacitor across the upper leg. The poly strips load xa
+* with a few hundred femtofarads, which left the tap 30 mV behind a falling avdd.
+XCta xa avdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * avdd bandgap core
 XR1aa xa aa vss sky130_fd_pr__res_high_po w=0.35 l=1550
@@ -67,12 +70,20 @@ XQ2a7 vss vss ea sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2a8 vss vss ea sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * avdd comparator
-XMta ta pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+* A supply collapse moves the inputs only about 30 mV/us past the trip point, so
+* the tail carries four times the dvdd comparator's current and a gain stage with
+* an inverter drives the okr discharge. The dvdd comparator keeps its slower
+* output, so a dvdd dropout is still read after dvdd falls through 1.2 V.
+XMta ta pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMaa maa aa ta ta sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XMba outa ba ta ta sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XMl1a maa maa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMl2a outa maa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=4 ad=0.9 as=0.9 pd=4.6 ps=4.6
-XMga okra outa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+XMsa ampa outa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XMpa ampa pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+XMua drva ampa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMva drva ampa vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMga okra drva vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XMca okra pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XCra okra vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMia1 faila okra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -80,11 +91,12 @@ XMia2 faila okra vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3
 XMia3 oka faila vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMia4 oka faila vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* vh divider, trips near 4.1 V
+* vh divider, trips near 4.2 V
 XRah vh xth vss sky130_fd_pr__res_high_po w=0.35 l=1252
 XRhh xth xh vss sky130_fd_pr__res_high_po w=0.35 l=25
 XMhh xth okh xh vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XRbh xh vss vss sky130_fd_pr__res_high_po w=0.35 l=625
+XCth xh vh sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * vh bandgap core
 XR1ah xh ah vss sky130_fd_pr__res_high_po w=0.35 l=1380
@@ -100,13 +112,17 @@ XQ2h6 vss vss eh sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2h7 vss vss eh sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2h8 vss vss eh sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* vh comparator
-XMth th pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+* vh comparator, same as avdd
+XMth th pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMah mah ah th th sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XMbh outh bh th th sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XMl1h mah mah vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XMl2h outh mah vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=4 ad=0.9 as=0.9 pd=4.6 ps=4.6
-XMgh okrh outh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+XMsh amph outh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XMph amph pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+XMuh drvh amph vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMvh drvh amph vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMgh okrh drvh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XMch okrh pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XCrh okrh vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMih1 failh okrh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
