@@ -183,7 +183,7 @@ benches (`doc/mismatch-record.md`); neither runs in CI.
 | `cells/` | one SPICE subcircuit a file; `initbalancedac.spice` is the top level |
 | `layout/` | the klayout.db script that draws the sink array and prints its straps |
 | `rtl/` | the control logic in SystemVerilog |
-| `benches/` | ngspice testbenches and their includes: the control path, the d_cosim harness, the loop set-up |
+| `benches/` | ngspice testbenches and their includes: the control path, the d_cosim harness, the loop set-up, the supply bench set-up and the Gray-coded code sweep |
 | `scripts/` | bench figure scripts and the trimmed-string netlist writer |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings |
