@@ -190,13 +190,16 @@ and one branch was simulated alone with the kit's mismatch. The table gives the 
    * - R3-7
      - The 1 us leakage allowance starts at the supply's minimum, so slow holds passed.
      - Safety row weaker than it reads
-     - The monitor's dropout response has a row of its own.
-     - Row ``monitor_dropout_hold`` at 0.3 us.
+     - The monitor's dropout response has a row of its own. The avdd and vh detectors were later made faster,
+       because with every supply collapsing over 4 us the arrays stopped only 0.96 us after the first supply left
+       its range (ss_cold), against the 1 us allowance; they now stop within 0.27 to 0.43 us.
+     - Row ``monitor_dropout_hold`` at 0.3 us; ``powerup_late`` reads the collapse (row ``late_supply_leakage``).
    * - R3-8
      - ``sink_dc`` and the loop benches kept the transient fallback for operating points.
      - Figures can be silently wrong
-     - Every dc and loop bench deselects it with ``optran``.
-     - ``sink_dc``, ``sink_loop``, ``source_loop``.
+     - Every dc and loop bench deselects it with ``optran``. Both dc benches read their codes from one Gray-coded
+       transient that fails on any hold still moving by 0.02 LSB, so no code comes from an operating point.
+     - ``sink_dc``, ``source_dc``, ``sink_loop``, ``source_loop``.
    * - R3-9
      - The calibration pass-gate loops were never broken.
      - Stability of the calibrated state unshown
