@@ -39,89 +39,74 @@ extracted netlist. The other blocks are schematics.
 ## Results
 
 The figures below come from `signoff run signoff/initbalancedac.toml` and `signoff run signoff/sink_array.toml` as
-`.ci/run` ran them on a clean clone of commit c024b15 on 2026-12-23 (46 minutes of wall time, 321 CPU minutes on
-8 cores). The sink array is its extracted layout in every bench that holds it; every other block is its schematic.
-The corners are tt (3.3 V, 37 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and ff_hot (3.6 V, 85 C,
-low), with dvdd and vh at the ends of their ranges. The mismatch column is the worst of five fixed-seed samples at
-tt.
+`.ci/run` ran them on a clean clone of commit 0dc49af on 2026-12-23, with an empty HOME (24 minutes of wall time,
+165 CPU minutes on 8 cores). The sink array is its extracted layout in every bench that holds it; every other block
+is its schematic. The corners are tt (3.3 V, 37 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and
+ff_hot (3.6 V, 85 C, low), with dvdd and vh at the ends of their ranges. The mismatch column is the worst of five
+fixed-seed samples at tt. Every binding and own row was met, and the main configuration ended `SIGNOFF OPEN` with
+only the pending rows of the model, the logic bench and the flow failing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch |
 |---|---|---|---|---|---|
-| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.25% | 0.60% | 0.66% | 0.40% |
-| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.022% | 0.073% | 0.11% | 0.13% |
-| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.23% | 0.33% | 0.59% | 0.89% |
-| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 31 | 31 | 29 | 29 |
-| Calibration done after reset release (`system.done_us`) | at most 80 us | 49.5 us | 49.5 us | 49.5 us | 49.5 us |
-| Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.50 mA | 0.49 mA | 0.52 mA | |
-| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.543 mA | 2.541 mA | 2.587 mA | |
-| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.14 | -0.04 | -0.01 | -0.57 |
-| Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.28 | -0.17 | -0.25 | -0.61 |
-| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.012% | 0.007% | 1.73% (missed, fixed since) | |
-| Source compliance, five levels (`source_dc.compliance_pct`) | at most 1% | 0.17% | 0.18% | 0.29% | |
-| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.52/0.56/0.58 us | 0.60/0.98/0.98 us | 0.45/0.48/0.50 us | |
-| Sink settling off (`sink_step.off_us`) | at most 0.5 us | 0.003 us | 0.004 us | 0.003 us | |
-| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.34/0.31/0.32 us | 0.47/0.45/0.53 us | 0.25/0.29/0.30 us | |
-| Source settling off (`source_step.off_us`) | at most 0.5 us | 0.005 us | 0.005 us | 0.005 us | |
-| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 51.3 deg | 51.2 deg | 52.9 deg | |
-| Source loop phase margin, least of 16 (`source_loop.phase_margin_deg`) | at least 45 deg | 44.0 deg (missed, fixed since) | 44.1 deg (missed) | 49.2 deg | |
-| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% | 0.21% | 0.59% | 0.27% | 0.33% |
-| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.57 LSB |
-| Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.61 LSB |
+| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.050% | 0.071% | 0.028% | |
+| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.001% | 0.055% | 0.031% | 0.12% |
+| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.25% | 0.44% | 0.28% | 0.51% |
+| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 31 | 30 | 31 | 30 |
+| Calibration done after reset release (`system.done_us`) | at most 80 us | 49.5 us | 49.5 us | 49.5 us | |
+| Sink and source on-edge difference (`system.edge_delay_difference_ns`) | at most 100 ns | 36 ns | 14 ns | 30 ns | |
+| Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.53 mA | | | |
+| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.543 mA | 2.539 mA | 2.549 mA | |
+| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.15 | -0.08 | -0.23 | |
+| Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.29 | -0.17 | -0.46 | |
+| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.013% | 0.008% | 0.16% | |
+| Source compliance, five levels (`source_dc.compliance_pct`) | at most 1% | 0.16% | 0.18% | 0.21% | |
+| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.46/0.42/0.44 us | 0.54/0.61/0.65 us | 0.39/0.34/0.37 us | |
+| Sink settling off, worst code (`sink_step.off_us`) | at most 0.5 us | 0.003 us | 0.004 us | 0.003 us | |
+| Sink overshoot, codes 1/128/255 (`sink_step.overshoot_pct`) | at most 5% | 2.2/3.6/1.2% | 1.7/0.7/0.1% | 2.8/3.7/0.7% | |
+| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.34/0.46/0.49 us | 0.47/0.58/0.62 us | 0.25/0.38/0.40 us | |
+| Source settling off, worst code (`source_step.off_us`) | at most 0.5 us | 0.006 us | 0.006 us | 0.006 us | |
+| Source overshoot, codes 1/128/255 (`source_step.overshoot_pct`) | at most 5% | 0.9/1.0/0.3% | 0.7/1.0/0.2% | 1.0/0.2/0.4% | |
+| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 55.4 deg | 56.1 deg | 55.8 deg | |
+| Source loop phase margin, least of 16 (`source_loop.phase_margin_deg`) | at least 45 deg | 58.6 deg | 57.7 deg | 58.9 deg | |
+| Output current with a supply missing (`powerup`, `powerup_late`, `dropout` `.leak_ua`) | at most 1 uA | 0.43 uA | 0.42 uA | 0.42 uA | |
+| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% | | | | 0.58% |
+| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.68 LSB |
+| Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.65 LSB |
 | Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration) | 2.4225 to 2.6775 mA | met | met | met | |
 
-The drawn sink array passes KLayout's and Magic's DRC with no marker and matches its schematic in LVS (371 devices,
-25 ports); density and antenna rules were not run. Its planted fault, an MSB bottom strap drawn 0.68 um wide, is
-caught by the strap test, and the planted supply-monitor fault (the avdd pull-up of `hold_vh` left out) is caught
-by `monitor_avdd_threshold`.
-
-The same run failed rows that are fixed since, each confirmed with the `signoff sim` runs named here, on
-2026-12-23 (the mismatch samples were not run again):
-
-- Sink compliance at ff_hot (1.73%). The folded OTA's fold clamps conducted at the normal fold level at ff_hot and
-  cost the loop its gain. They are now long and narrow (w=1, l=4). `sink_dc` at ff_hot on the extracted array gave
-  0.30%, with full scale 2.552 mA and least DNL -0.18 LSB (tt 0.010% and -0.14 LSB, ss_cold 0.007% and -0.04 LSB),
-  and `sink_loop` kept 51.1 to 52.9 deg at the three corners.
-- Source loop margin at tt and ss_cold (44 deg). The pads of source bits 5 to 7 are 25% wider a side. `source_loop`
-  gave 59.7, 58.7 and 64.3 deg at tt, ss_cold and ff_hot (those runs still had the earlier sink fold clamps).
-- `powerup` at ss_cold and ff_hot and `dropout` at ss_cold stopped with an Icarus time reversal in d_cosim. The
-  supply benches now give d_cosim a 3 ns delay, and `powerup` at tt and ff_hot, `powerup_late` at ss_cold and
-  `dropout` at tt and ff_hot ran to the end with every row met (leakage at most 0.42 uA, two recalibrations, no
-  harness error). `powerup` and `dropout` at ss_cold ran to the end with the 3 ns delay before the last clamp change.
-- The on-edge difference of the two arrays (158 ns at tt, 329 ns at ss_cold). The wider source pads slow the source
-  gates as much as the sink's, and `system` now gives 29, 47 and 21 ns at tt, ss_cold and ff_hot, with a full-scale
-  balance of 0.067%, 0.14% and 0.053% and a calibrated mismatch of 0.018%, 0.073% and 0.015%.
-
-Two own rows stay open in `signoff/pending`, each with its attempts in `doc/failures/`: the sink overshoot (11.3% at
-code 1 at tt and 20% at code 128 at ss_cold on the extracted array with the final fold clamps) and the source
-overshoot (5.3% at code 128 at ss_cold). The real-number model, the logic bench, the logic flow and their faults are
-not built yet.
-
-Other figures of the same run: `half_step_ua` is 3.05 to 3.17 uA, the avdd dropout in a cathodic phase leaves
-0.03 uA at tt (`dropout.leak_ua`), and `harness_errors` is 0 at every corner. signoff noted that a system run reached
-its operating point only through ngspice's transient fallback. That run starts from that state and calibrates from
-reset release; the note was not followed further.
+The drawn sink array passes KLayout's and Magic's DRC with no marker and matches its schematic in LVS; density and
+antenna rules were not run. Its planted fault, an MSB bottom strap drawn 0.68 um wide, is caught by the strap test,
+and the planted supply-monitor fault (the avdd pull-up of `hold_vh` left out) is caught by
+`monitor_avdd_threshold`. The supply benches recalibrate twice in `dropout` and count no harness error, and no
+calibration finishes while a supply is missing. The twenty-sample records at tt are in `doc/mismatch-record.md`;
+there one source sample of twenty has a DNL magnitude of 1.04 LSB.
 
 ### Run time
 
-The CI run above took 46 minutes of wall time and 321 CPU minutes on 8 cores, against an aim of 30 minutes and
-150 CPU minutes. The extracted sink array is the main cost: `sink_dc` on it takes about 8 minutes a run against 2 on
-the schematic, and the whole-circuit runs about 15 against 6. On a 2-core machine this CI would take about 2.7
-hours, beyond CI's 2 hours, so the run time is still open. The minutes per bench below are the sums of each ngspice
-run's wall time, from its run folder's file times, with 8 runs sharing 8 cores.
+The run above took 24 minutes of wall time and 165 CPU minutes (user and system time of `.ci/run` and its
+children) on 8 cores, against an aim of 30 minutes and 150 CPU minutes, so the CPU aim is still missed by about
+10%. On a 2-core machine it should take about 85 minutes, inside CI's 120. The minutes per bench below are the sums
+of each ngspice run's wall time, from its run folder's file times, with 8 runs sharing 8 cores.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| system | 3 corners and 5 samples | 118 |
-| sink_dc | 3 corners and 5 samples | 68 |
-| dropout, powerup, powerup_late | 3 corners each | 87 |
-| cal_sensor_check | 3 corners | 16 |
-| sink_loop, source_loop | 3 corners each | 25 |
+| sink_dc | 3 corners and 5 samples | 32 |
+| system | 3 corners and 5 samples | 31 |
+| dropout, powerup, powerup_late | 3 corners each | 53 |
+| sink_loop, source_loop | 3 corners each | 19 |
 | source_dc | 3 corners and 5 samples | 11 |
-| sink_step, source_step | 9 each | 10 |
-| reference, shifter and monitor checks | 14 | 3 |
-| drawn array: DRC, LVS, extraction, its check bench and the strap fault | | 4 (wall) |
+| sink_step, source_step | 9 each | 8 |
+| cal_sensor_check, supply_monitor_check, reference_check, shifter_check | 17 | 8 |
 
-`make system` alone, the whole circuit at tt with the extracted array, took 14.5 minutes of one core in that run.
+The earlier CI run (commit 1083025) took 347 CPU minutes. Four bench changes cut it without changing a figure by
+more than its last digits (each compared at tt against the earlier run): `sink_dc` reads its 256 codes from one
+Gray-coded transient instead of 256 operating points, each of which needed gmin stepping on the extracted array;
+the system bench's clock stops once calibration is done; the supply benches take their clock from a sine
+generator squared by the pin buffer, because a pulse source's corners cut the time step at every edge; and the
+sensor check steps at 2 ns instead of 0.5 ns. About a quarter of every whole-circuit run is spent reading and
+expanding the kit's device models, which no bench change can remove.
+
+`make system` alone, the whole circuit at tt with the extracted array, took about 5 minutes of one core.
 
 ## Operation
 
@@ -166,7 +151,7 @@ test runner, build the control logic and draw the sink array themselves.
 
 | Command | What it does |
 |---|---|
-| `make system` | runs the whole-circuit bench at the typical corner alone (calibration from reset release, then biphasic pulses), about 15 minutes |
+| `make system` | runs the whole-circuit bench at the typical corner alone (calibration from reset release, then biphasic pulses), about 5 minutes after the build |
 | `make test` | runs the tests of the bench figure scripts, the generated netlist and the layout's straps |
 
 `make signoff` runs `signoff run signoff/initbalancedac.toml`, every bench at every corner and every mismatch
