@@ -249,8 +249,10 @@ and one branch was simulated alone with the kit's mismatch. The table gives the 
      - With the drawn block, the model, the logic, the flow and four fault reruns CI would reach 180 to 210 CPU
        minutes.
      - CI refused on a small machine
-     - KLU, a shorter system run, the supply bench split three ways, and faults on short benches. Not met: the
-       extracted sink array more than doubles the cost of every bench that holds it, and CI took 321 CPU minutes.
+     - KLU, the supply bench split three ways, faults on short benches, the sink codes from one Gray-coded
+       transient, the system clock stopped after calibration, a sine clock in the supply benches. The clean-clone
+       run of 0dc49af took 24 minutes and 165 CPU minutes on 8 cores (347 before): the wall-time aim is met, the
+       CPU aim is missed by about 10% and leaves no room yet for the model, logic and flow benches.
      - The README's run-time table.
    * - R3-19
      - d_cosim dropped the ``src_on`` change of a pulse pair with no gap at ss_cold.

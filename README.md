@@ -98,12 +98,12 @@ of each ngspice run's wall time, from its run folder's file times, with 8 runs s
 | sink_step, source_step | 9 each | 8 |
 | cal_sensor_check, supply_monitor_check, reference_check, shifter_check | 17 | 8 |
 
-The earlier CI run (commit 1083025) took 347 CPU minutes. Four bench changes cut it without changing a figure by
-more than its last digits (each compared at tt against the earlier run): `sink_dc` reads its 256 codes from one
+The earlier CI run (commit 1083025) took 347 CPU minutes. Four bench changes cut it, each compared at tt with the earlier
+form of its bench (DNL within 0.006 LSB, balance within 0.001%): `sink_dc` reads its 256 codes from one
 Gray-coded transient instead of 256 operating points, each of which needed gmin stepping on the extracted array;
 the system bench's clock stops once calibration is done; the supply benches take their clock from a sine
 generator squared by the pin buffer, because a pulse source's corners cut the time step at every edge; and the
-sensor check steps at 2 ns instead of 0.5 ns. About a quarter of every whole-circuit run is spent reading and
+sensor check steps at 2 ns instead of 0.5 ns. About 30% of every whole-circuit run is spent reading and
 expanding the kit's device models, which no bench change can remove.
 
 `make system` alone, the whole circuit at tt with the extracted array, took about 5 minutes of one core.
