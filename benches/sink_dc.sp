@@ -42,8 +42,8 @@ Xarray avdd 0 vref_sink pbias en0 en1 en2 en3 en4 en5 en6 en7
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isink cal hold sink_array
 
 * output at 2.5 V through the codes, then five levels from 0.8 to 4.5 V at full scale
-* Each level is held for four holds, because at ff_hot the output still drifted by
-* 0.023 LSB over the last quarter of a second hold.
+* Each level is held for four holds. They were lengthened when an ff_hot run drifted by
+* 0.023 LSB over the last quarter of a second hold, a drift later traced to device bypass.
 Voutput isink 0 pwl(0 2.5 {258*hold} 2.5 {258*hold+1u} 0.8 {262*hold} 0.8 {262*hold+1u} 1.5
 + {266*hold} 1.5 {266*hold+1u} 2.5 {270*hold} 2.5 {270*hold+1u} 3.5 {274*hold} 3.5
 + {274*hold+1u} 4.5)
