@@ -1,6 +1,6 @@
 Sink array DC: full scale, output compliance and all 256 codes
 
-.param hold=8u
+.param hold=5u
 
 * supplies
 Vavdd avdd 0 {vdd}
