@@ -8,15 +8,16 @@ IVERILOG ?= iverilog
 RTL := rtl/initbalancedac_control.sv
 COSIM := benches/control_cosim.sv
 
-.PHONY: all setup rtl layout test system signoff crossings mismatch-record clean
+.PHONY: all setup rtl layout test system signoff logic flow model-train plots crossings mismatch-record clean
 
 all: rtl layout
 
-# Install the Python test runner; the EDA tools come with the machine image
+# Install the Python test runner, patch and jq; the EDA tools and the stock flow come with the machine image
 setup:
 	@command -v ngspice >/dev/null && command -v $(IVERILOG) >/dev/null && command -v signoff >/dev/null \
 	  || { echo "setup: ngspice, iverilog and signoff must be on PATH"; exit 1; }
 	@command -v patch >/dev/null || { apt-get update -q && apt-get install -y -q patch; }
+	@command -v jq >/dev/null || { apt-get update -q && apt-get install -y -q jq; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir pytest
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(KLAYOUT_PYTHON) -m pip install -q --no-cache-dir klayout
 
@@ -69,6 +70,31 @@ mismatch-record: setup rtl layout
 	  echo "== $$bench, 20 samples at tt" | tee -a build/mismatch.log; \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 $(if $(JOBS),-j $(JOBS)) >> build/mismatch.log 2>&1 || echo "$$bench failed" | tee -a build/mismatch.log; \
 	done
+
+# Control logic alone: the self-checking bench and reset test, and the stock flow
+logic: setup
+	bash scripts/logic_bench.sh
+
+flow:
+	bash flow/run_flow.sh
+
+# The model and the control over a 1 ms train of biphasic pulses, with the parameters that the
+# model bench fitted at tt in the last sign-off run
+MODEL_PARAMS ?= build/signoff/initbalancedac/spec/model/tt/initbalancedac_params.txt
+
+model-train: setup
+	@test -f $(MODEL_PARAMS) || { echo "model-train: $(MODEL_PARAMS) is missing; run make signoff first"; exit 1; }
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o build/model_train.vvp $(RTL) model/initbalancedac_model.sv benches/model_train_tb.sv
+	bash -c 'time vvp -n build/model_train.vvp +initbalancedac_params=$(MODEL_PARAMS)'
+
+# Datasheet plots from a sign-off run's outputs (matplotlib is installed on first use)
+PLOT_RUN ?= build/signoff/initbalancedac/spec
+PLOT_LABEL ?= $(PLOT_RUN)
+
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
+	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) doc/plots --label "$(PLOT_LABEL)"
 
 clean:
 	rm -rf build

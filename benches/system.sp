@@ -61,7 +61,7 @@ Xdut avdd dvdd vh 0 iref vcal isink isrc
 .control
 save v(dvdd) i(vprobe_sink) i(vprobe_src) i(vvcal) i(vavdd) i(vvh) v(done) v(half_step) v(rst_n) v(sink_on) v(src_on)
 + v(code_msb) v(code_low) v(sink_en7) v(sink_en0) v(src_en7) v(src_en0)
-+ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cdl) v(return) v(electrode)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cdl) v(return) v(electrode) v(xdut.cal) v(vcal)
 tran 5n 314u 0 100n
 
 * logic threshold
@@ -180,5 +180,14 @@ print harness_errors half_step_ua
 
 * source headroom
 meas tran isrc_peak_v max v(electrode) from=127u to=190u
+
+* write the calibration trace for the datasheet
+set wr_singlescale
+set wr_vecnames
+let cal = v(xdut.cal)
+let vcal_pin = v(vcal)
+let trim = (v(trim0) gt vmid) + 2*(v(trim1) gt vmid) + 4*(v(trim2) gt vmid) + 8*(v(trim3) gt vmid) + 16*(v(trim4) gt vmid) + 32*(v(trim5) gt vmid)
+let done_level = v(done)
+wrdata system_calibration.txt cal vcal_pin trim done_level
 .endc
 .end
