@@ -40,8 +40,10 @@ First review
      - Minor
      - A half-step current (3.2 uA, a copy of Iref) is drawn from the calibration node during the search only, so
        the search rounds.
-     - ``system`` prints the signed residual (``mismatch_signed_pct``). The sweep of the untrimmed mismatch needs the
-       model and the logic bench, which are not built yet.
+     - ``system`` prints the signed residual (``mismatch_signed_pct``). The ``logic`` bench sweeps the untrimmed
+       mismatch over the correctable range in 0.05% steps with comparator offsets of 0 and +-15 mV, through the
+       control and the model (row ``logic_bench``). With no offset the residual spans -0.139% to +0.125%, not
+       +-0.125%, because the half-step current is fixed while the trim step grows towards trim 0.
    * - DR-4
      - The CPU time of the plan ignored the locked samples and would exceed 30 minutes on 8 cores.
      - Eats the CI time aim
@@ -254,11 +256,18 @@ and one branch was simulated alone with the kit's mismatch. The table gives the 
        run of 0dc49af took 24 minutes and 165 CPU minutes on 8 cores (347 before): the wall-time aim is met, the
        CPU aim is missed by about 10% and leaves no room yet for the model, logic and flow benches.
      - The README's run-time table.
+   * - R3-18
+     - The logic bench swept mismatches from -8%, beyond the correctable -7.19%, so it would fail by construction.
+     - Bench wrong by design
+     - The sweep runs over the correctable range, -7.15% to +8.65%, and mismatches beyond either end must end at
+       trim 63 or 0.
+     - ``logic`` row ``logic_bench``.
    * - R3-19
      - d_cosim dropped the ``src_on`` change of a pulse pair with no gap at ss_cold.
      - Bench figures silently wrong
      - d_cosim's delay is 0.1 ns in the system bench, below the bridges' 1 ns. The supply benches, which have no
-       close pin edges, use 3 ns, because shorter delays gave Icarus time reversals while a supply moved.
+       close pin edges, use 10 ns, because shorter delays gave Icarus time reversals while a supply moved (3 ns
+       still did at ff_hot once the supply monitor was made faster).
      - ``system`` runs a no-gap pair and row ``harness_edges``; ``dropout`` row ``dropout_harness_edges``. With the
        old 1 ns delay the same ss_cold run counts 2 errors.
    * - R3-20
