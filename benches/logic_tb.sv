@@ -41,43 +41,9 @@ module logic_tb;
   int failures = 0;
   realtime done_time = 0.0;
 
-  initbalancedac_control dut_control (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .supply_ok(supply_ok),
-      .code     (code),
-      .sink_on  (sink_on),
-      .src_on   (src_on),
-      .cmp      (cmp),
-      .sink_en  (sink_en),
-      .src_en   (src_en),
-      .cal_sel  (cal_sel),
-      .half_step(half_step),
-      .trim     (trim),
-      .cmp_clk  (cmp_clk),
-      .done     (done)
-  );
+  initbalancedac_control dut_control (.*);
 
-  initbalancedac_model dut_model (
-      .avdd     (avdd),
-      .dvdd     (dvdd),
-      .vh       (vh),
-      .vss      (vss),
-      .iref     (iref),
-      .vcal     (vcal),
-      .v_isink  (v_isink),
-      .v_isrc   (v_isrc),
-      .isink    (isink),
-      .isrc     (isrc),
-      .sink_en  (sink_en),
-      .src_en   (src_en),
-      .cal_sel  (cal_sel),
-      .half_step(half_step),
-      .trim     (trim),
-      .cmp_clk  (cmp_clk),
-      .cmp      (cmp),
-      .supply_ok(supply_ok)
-  );
+  initbalancedac_model dut_model (.*);
 
   always #(ClockPeriod / 2.0) clk = ~clk;
 

@@ -15,22 +15,7 @@ module reset_tb;
   logic       cal_sel, half_step, cmp_clk, done;
   logic [5:0] trim;
 
-  initbalancedac_control dut_control (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .supply_ok(supply_ok),
-      .code     (code),
-      .sink_on  (sink_on),
-      .src_on   (src_on),
-      .cmp      (cmp),
-      .sink_en  (sink_en),
-      .src_en   (src_en),
-      .cal_sel  (cal_sel),
-      .half_step(half_step),
-      .trim     (trim),
-      .cmp_clk  (cmp_clk),
-      .done     (done)
-  );
+  initbalancedac_control dut_control (.*);
 
   logic [25:0] outputs;
   logic [25:0] unknown;
