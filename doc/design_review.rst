@@ -252,9 +252,10 @@ and one branch was simulated alone with the kit's mismatch. The table gives the 
        minutes.
      - CI refused on a small machine
      - KLU, the supply bench split three ways, faults on short benches, the sink codes from one Gray-coded
-       transient, the system clock stopped after calibration, a sine clock in the supply benches. The clean-clone
-       run of 0dc49af took 24 minutes and 165 CPU minutes on 8 cores (347 before): the wall-time aim is met, the
-       CPU aim is missed by about 10% and leaves no room yet for the model, logic and flow benches.
+       transient, 5 us holds in both dc benches, the system clock stopped after calibration, a sine clock in the
+       supply benches, and a model bench that fits from two short transients. The clean-clone run of 306ff14, with
+       the model, logic and flow benches and four faults, took 22 minutes and 143 CPU minutes on 8 cores (347 and
+       then 165 before), inside both aims.
      - The README's run-time table.
    * - R3-18
      - The logic bench swept mismatches from -8%, beyond the correctable -7.19%, so it would fail by construction.

@@ -39,12 +39,12 @@ extracted netlist. The other blocks are schematics.
 ## Results
 
 The figures below come from `signoff run signoff/initbalancedac.toml` and `signoff run signoff/sink_array.toml` as
-`.ci/run` ran them on a clean clone of commit 0dc49af on 2026-12-23, with an empty HOME (24 minutes of wall time,
-165 CPU minutes on 8 cores). The sink array is its extracted layout in every bench that holds it; every other block
+`.ci/run` ran them on a clean clone of commit 306ff14 on 2026-12-23, with an empty HOME (22 minutes of wall time,
+143 CPU minutes on 8 cores). The sink array is its extracted layout in every bench that holds it; every other block
 is its schematic. The corners are tt (3.3 V, 37 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and
 ff_hot (3.6 V, 85 C, low), with dvdd and vh at the ends of their ranges. The mismatch column is the worst of five
-fixed-seed samples at tt. Every binding and own row was met, and the main configuration ended `SIGNOFF OPEN` with
-only the pending rows of the model, the logic bench and the flow failing.
+fixed-seed samples at tt. Every binding and own row was met, the pending list was empty, and both configurations
+ended `SIGNOFF PASS`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ only the pending rows of the model, the logic bench and the flow failing.
 | Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.53 mA | | | |
 | Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.543 mA | 2.539 mA | 2.549 mA | |
 | Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.15 | -0.08 | -0.23 | |
-| Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.29 | -0.17 | -0.46 | |
+| Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.29 | -0.17 | -0.45 | |
 | Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.013% | 0.008% | 0.16% | |
 | Source compliance, five levels (`source_dc.compliance_pct`) | at most 1% | 0.16% | 0.18% | 0.21% | |
 | Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.46/0.42/0.44 us | 0.54/0.61/0.65 us | 0.39/0.34/0.37 us | |
@@ -72,39 +72,48 @@ only the pending rows of the model, the logic bench and the flow failing.
 | Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% | | | | 0.58% |
 | Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.68 LSB |
 | Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.65 LSB |
+| Model against transistors, full scale (`model.fs_error_pct`) | at most 2% | 0.031% | 0.050% | 0.076% | |
+| Failed checks of the logic bench (`logic.failures`) | 0 | 0 | | | |
+| Control outputs unknown after reset (`logic.unknown_outputs`) | 0 | 0 | | | |
+| Routing violations of the control (`flow.route_violations`) | 0 | 0 | | | |
+| Worst setup and hold slack of the control, slow and fast corners, 5% derate (`flow`) | at least 0 | 18.0 ns and 0.16 ns | | | |
 | Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration) | 2.4225 to 2.6775 mA | met | met | met | |
 
 The drawn sink array passes KLayout's and Magic's DRC with no marker and matches its schematic in LVS; density and
-antenna rules were not run. Its planted fault, an MSB bottom strap drawn 0.68 um wide, is caught by the strap test,
-and the planted supply-monitor fault (the avdd pull-up of `hold_vh` left out) is caught by
-`monitor_avdd_threshold`. The supply benches recalibrate twice in `dropout` and count no harness error, and no
+antenna rules were not run. The four planted faults were caught: an MSB bottom strap drawn 0.68 um wide (strap
+test), the avdd pull-up of `hold_vh` left out of the supply monitor (`monitor_avdd_threshold`), one unit left out
+of the source copy's degeneration string, which moves the model's source reference error by about 7%
+(`reference_ratio`), and the comparator's sense inverted for trim bit 2 in the SAR (`logic_bench`). The supply benches recalibrate twice in `dropout` and count no harness error, and no
 calibration finishes while a supply is missing. The twenty-sample records at tt are in `doc/mismatch-record.md`;
 there one source sample of twenty has a DNL magnitude of 1.04 LSB.
 
 ### Run time
 
-The run above took 24 minutes of wall time and 165 CPU minutes (user and system time of `.ci/run` and its
-children) on 8 cores, against an aim of 30 minutes and 150 CPU minutes, so the CPU aim is still missed by about
-10%. On a 2-core machine it should take about 85 minutes, inside CI's 120. The minutes per bench below are the sums
-of each ngspice run's wall time, from its run folder's file times, with 8 runs sharing 8 cores.
+The run above took 22 minutes of wall time and 143 CPU minutes (user and system time of `.ci/run` and its
+children) on 8 cores, against an aim of 30 minutes and 150 CPU minutes. On a 2-core machine it should take about 75
+minutes, inside CI's 120. The minutes per bench below are the sums of each run's wall time, from its run folder's
+file times, with 8 runs sharing 8 cores.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| sink_dc | 3 corners and 5 samples | 32 |
-| system | 3 corners and 5 samples | 31 |
-| dropout, powerup, powerup_late | 3 corners each | 53 |
-| sink_loop, source_loop | 3 corners each | 19 |
-| source_dc | 3 corners and 5 samples | 11 |
-| sink_step, source_step | 9 each | 8 |
+| system | 3 corners and 5 samples | 27 |
+| sink_dc | 3 corners and 5 samples | 25 |
+| dropout, powerup, powerup_late | 3 corners each | 44 |
+| sink_loop, source_loop | 3 corners each | 16 |
+| source_dc | 3 corners and 5 samples | 9 |
+| sink_step, source_step | 9 each | 7 |
 | cal_sensor_check, supply_monitor_check, reference_check, shifter_check | 17 | 8 |
+| model | 3 corners | 3.4 |
+| flow, logic | 1 each | 1.2 |
+| fault reruns (supply monitor, reference, logic) | 7 | 4.6 |
 
-The earlier CI run (commit 1083025) took 347 CPU minutes. Four bench changes cut it, each compared at tt with the earlier
-form of its bench (DNL within 0.006 LSB, balance within 0.001%): `sink_dc` reads its 256 codes from one
-Gray-coded transient instead of 256 operating points, each of which needed gmin stepping on the extracted array;
-the system bench's clock stops once calibration is done; the supply benches take their clock from a sine
-generator squared by the pin buffer, because a pulse source's corners cut the time step at every edge; and the
-sensor check steps at 2 ns instead of 0.5 ns. About 30% of every whole-circuit run is spent reading and
-expanding the kit's device models, which no bench change can remove.
+Earlier runs took 347 and then 165 CPU minutes. `sink_dc` reads its 256 codes from one Gray-coded transient instead
+of 256 operating points, each of which needed gmin stepping on the extracted array, and both dc benches now hold
+each code for 5 us instead of 8 us (DNL within 0.001 LSB and compliance within 0.001% of the longer holds at tt and
+ff_hot, settling drift at most 0.002 LSB). The system bench's clock stops once calibration is done, the supply
+benches take their clock from a sine generator squared by the pin buffer, because a pulse source's corners cut the
+time step at every edge, and the sensor check steps at 2 ns instead of 0.5 ns. About 30% of every whole-circuit run
+is spent reading and expanding the kit's device models, which no bench change can remove.
 
 `make system` alone, the whole circuit at tt with the extracted array, took about 5 minutes of one core.
 
@@ -143,6 +152,29 @@ drains meet their VH well.
 | isrc | VH - 4.5 to VH - 0.8 V | source output |
 | temperature | -20 to 85 C | typical corner at 37 C |
 
+## Model
+
+`model/initbalancedac_model.sv` is a real-number SystemVerilog model of the analog part for chip-level simulation
+in Icarus. It has the pins of the analog top level, with currents and supplies as `real` values, and reads like
+its equations: binary-weighted branches with their own errors and output conductance, the source reference against
+the trim, first-order settling after a delay, and the comparator with its offset. The `model` bench fits its
+parameters at each corner from short block runs and compares it with transistor runs that were not used in the fit;
+the datasheet (`doc/datasheet.md`) gives its use, its parameters and what it leaves out.
+
+The model and the control ran a calibration and a 1 ms train of five full-scale biphasic pulses into the electrode
+model in 0.04 s of Icarus time (`make model-train`, with the parameters that the model bench fitted at tt in the run
+above), against 193 s of ngspice time for the 314 us of the system bench at tt in that run. The model calibrated to
+trim 31, as the transistors did, and gave a worst pulse balance of 0.041% against the transistors' 0.050%.
+
+## Control logic
+
+The control (`rtl/initbalancedac_control.sv`) has a self-checking testbench around itself and the model
+(`benches/logic_tb.sv`), a reset test that drives every input to X (`benches/reset_tb.sv`), both run by
+`scripts/logic_bench.sh`, and a flow script (`flow/run_flow.sh`) that runs the stock OpenROAD flow on
+sky130_fd_sc_hd at the slow and fast corners with a 5% derate. In the run above the logic bench counted no failed check over 951 calibrations and the other cases, the reset test
+found no unknown output, and the flow routed the control (227 instances on a 60 x 60 um die) with no violation, a
+worst setup slack of 18.0 ns and a worst hold slack of 0.16 ns.
+
 ## Quick start
 
 You need the tools of the machine image: ngspice, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`), the
@@ -159,7 +191,10 @@ sample, and `signoff run signoff/sink_array.toml`, the drawn array's DRC, LVS, e
 does. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, `signoff/pending`, with its reason. `make crossings` runs each block's shortest bench at the corner
 crossings (`doc/crossings.md`), and `make mismatch-record` runs twenty mismatch samples of the dc and reference
-benches (`doc/mismatch-record.md`); neither runs in CI.
+benches (`doc/mismatch-record.md`); neither runs in CI. `make logic` and `make flow` run the logic bench and the
+flow alone, `make model-train` runs the model and the control over a 1 ms pulse train with the parameters of the
+last sign-off run at tt, and `make plots` draws the datasheet's plots from that run (it installs matplotlib from
+PyPI on first use).
 
 ## Files
 
@@ -168,8 +203,10 @@ benches (`doc/mismatch-record.md`); neither runs in CI.
 | `cells/` | one SPICE subcircuit a file; `initbalancedac.spice` is the top level |
 | `layout/` | the klayout.db script that draws the sink array and prints its straps |
 | `rtl/` | the control logic in SystemVerilog |
-| `benches/` | ngspice testbenches and their includes: the control path, the d_cosim harness, the loop set-up, the supply bench set-up and the Gray-coded code sweep |
-| `scripts/` | bench figure scripts and the trimmed-string netlist writer |
+| `model/` | the real-number model of the analog part |
+| `flow/` | the OpenROAD flow script of the control, its settings and constraints |
+| `benches/` | ngspice testbenches and their includes (the control path, the d_cosim harness, the loop set-up, the supply bench set-up and the Gray-coded code sweep), the model's fit decks, and the Icarus testbenches of the model and the control |
+| `scripts/` | bench figure scripts, the model and logic bench runners, the datasheet plots and the trimmed-string netlist writer |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings |
-| `doc/` | the design review, the crossings and mismatch records, the layout picture, and a note on each circuit that failed on its way |
+| `doc/` | the datasheet and its plots, the design review, the crossings and mismatch records, the layout picture, and a note on each circuit that failed on its way |
