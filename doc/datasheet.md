@@ -151,7 +151,7 @@ rounds to the nearest trim code. The verify phase removes it, and `done` rises 5
 
 The trim scales the source reference from 0.92 to 1.0775 of the sink reference in 0.25% steps, so the source-to-sink
 mismatch that it can correct runs from -7.19% to +8.70%. A final trim of 0 or 63 means that the mismatch was out of
-range. The residual after calibration is at most one half of a trim step plus the comparator offset's share
+range. The residual after calibration is at most about one half of a trim step plus the comparator offset's share
 (15 mV of 3-sigma offset is 0.24% of full scale). Because the half-step current is fixed while the trim step grows
 with the code, the residual is slightly one-sided near trim 0 (-0.139% to +0.125% in the logic bench's sweep with no
 offset).
@@ -160,7 +160,7 @@ offset).
 
 The trace shows the node swinging by about half a volt while both arrays turn on after the release, well before the
 first strobe at 16.5 us, and a short spike at `done`, when both arrays move from the calibration node to their
-output pins. Neither reaches a decision.
+output pins. Neither falls on a strobe.
 
 After `done`, `sink_on` and `src_on` gate `code` onto the enables without a register, so the pulse edges follow the
 pins and not the clock. A cathodic phase may end on the same edge as the anodic phase starts. The trim is held until
