@@ -194,6 +194,18 @@ module logic_tb;
     return problems;
   endfunction
 
+  // Follow the calibration that starts now, with the model's current mismatch and no offset
+  task automatic check_recalibration(input string label);
+    bit finished, sampled, rounded, half_off;
+    realtime took;
+    real residual;
+    logic [5:0] final_trim;
+    string problems;
+    follow_calibration($realtime, finished, took, sampled, residual, final_trim, rounded, half_off);
+    problems = judge_calibration(finished, took, sampled, residual, final_trim, rounded, half_off, 0.0);
+    if (problems != "") $display("FAIL calibration after %s:%s", label, problems);
+  endtask
+
   // Check that the enables follow the pins and the code
   task automatic check_gating(input string where);
     logic [7:0] sink_goal, src_goal;
@@ -256,9 +268,8 @@ module logic_tb;
     real beyond_high[3];
     string problems;
     int cases, group_start, steps;
-    realtime release_time;
 
-    // Power up after time 0, because the model's monitor only wakes on a change of its inputs
+    // Power up after time 0, with every supply rising from 0 V
     #100;
     avdd = 3.3;
     dvdd = 1.8;
@@ -379,12 +390,7 @@ module logic_tb;
     end
     to_edge_offset();
     rst_n = 1'b1;
-    release_time = $realtime;
-    follow_calibration(release_time, finished, took, sampled, residual, final_trim, rounded,
-                       half_off);
-    problems = judge_calibration(finished, took, sampled, residual, final_trim, rounded, half_off,
-                                 0.0);
-    if (problems != "") $display("FAIL calibration after the reset:%s", problems);
+    check_recalibration("the reset");
     $display("reset during the search: %0d failed checks", failures - group_start);
 
     // Supply dropout during a sink pulse
@@ -412,12 +418,7 @@ module logic_tb;
     sink_on = 1'b0;
     #(ClockPeriod);
     avdd = 3.3;
-    release_time = $realtime;
-    follow_calibration(release_time, finished, took, sampled, residual, final_trim, rounded,
-                       half_off);
-    problems = judge_calibration(finished, took, sampled, residual, final_trim, rounded, half_off,
-                                 0.0);
-    if (problems != "") $display("FAIL calibration after the dropout:%s", problems);
+    check_recalibration("the dropout");
     pulse(1'b1, 8'd255, "sink pulse after the dropout");
     $display("supply dropout: %0d failed checks", failures - group_start);
 
