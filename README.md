@@ -91,7 +91,10 @@ there one source sample of twenty has a DNL magnitude of 1.04 LSB.
 
 The run above took 22 minutes of wall time and 143 CPU minutes (user and system time of `.ci/run` and its
 children) on 8 cores, against an aim of 30 minutes and 150 CPU minutes. On a 2-core machine it should take about 75
-minutes, inside CI's 120. The minutes per bench below are the sums of each run's wall time, from its run folder's
+minutes, inside CI's 120. A second clean-clone run, of commit b1bd943 (later documents and a testbench refactor),
+printed the same figures but took 33 minutes and 213 CPU minutes, because the host was about 35% slower at the time:
+the `model` bench alone at tt took 113 s right after it, against 83 s earlier in the day. At that speed a 2-core
+machine would need about 107 minutes, so the margin to CI's 120 minutes depends on the host. The minutes per bench below are the sums of each run's wall time, from its run folder's
 file times, with 8 runs sharing 8 cores.
 
 | Bench | Runs | Minutes |
