@@ -121,78 +121,16 @@ module initbalancedac_model (
       end
   end
 
-  // First-order settling after a delay, t_d and tau_on up, t_d_off and tau_off down
-  real sink_goal, sink_from, sink_tau, sink_level;
-  real src_goal, src_from, src_tau, src_level;
-  realtime sink_start, src_start;
-  bit sink_settling, src_settling;
-
-  initial begin
-    sink_goal = 0.0;
-    src_goal = 0.0;
-    sink_level = 0.0;
-    src_level = 0.0;
-  end
-
-  // A later change never overtakes an earlier one, although the off delay is shorter.
-  real sink_next, src_next;
-  realtime sink_due, src_due, due;
-  initial begin
-    sink_next = 0.0;
-    src_next = 0.0;
-    sink_due = 0;
-    src_due = 0;
-  end
-
-  always @(sink_demand) begin
-    due = $realtime + ((sink_demand > sink_next) ? t_d : t_d_off) * 1e9;
-    if (due < sink_due) due = sink_due;
-    sink_goal <= #(due - $realtime) sink_demand;
-    sink_due = due;
-    sink_next = sink_demand;
-  end
-
-  always @(src_demand) begin
-    due = $realtime + ((src_demand > src_next) ? t_d : t_d_off) * 1e9;
-    if (due < src_due) due = src_due;
-    src_goal <= #(due - $realtime) src_demand;
-    src_due = due;
-    src_next = src_demand;
-  end
-
-  always @(sink_goal) begin
-    sink_from = sink_level;
-    sink_start = $realtime;
-    sink_tau = (sink_goal > sink_from) ? tau_on : tau_off;
-    sink_settling = 1'b1;
-  end
-
-  always @(src_goal) begin
-    src_from = src_level;
-    src_start = $realtime;
-    src_tau = (src_goal > src_from) ? tau_on : tau_off;
-    src_settling = 1'b1;
-  end
-
-  always begin
-    wait (sink_settling);
-    #(update_step * 1e9);
-    sink_level = sink_goal + (sink_from - sink_goal) * $exp(-($realtime - sink_start) * 1e-9 / sink_tau);
-    if ($abs(sink_level - sink_goal) <= settle_tolerance * $abs(sink_goal) + 1e-12) begin
-      sink_level = sink_goal;
-      sink_settling = 1'b0;
-    end
-  end
-
-  always begin
-    wait (src_settling);
-    #(update_step * 1e9);
-    src_level = src_goal + (src_from - src_goal) * $exp(-($realtime - src_start) * 1e-9 / src_tau);
-    if ($abs(src_level - src_goal) <= settle_tolerance * $abs(src_goal) + 1e-12) begin
-      src_level = src_goal;
-      src_settling = 1'b0;
-    end
-  end
+  // First-order settling of each output
+  real sink_level, src_level;
+  initbalancedac_settling sink_settling (
+      .demand(sink_demand), .t_d(t_d), .t_d_off(t_d_off), .tau_on(tau_on), .tau_off(tau_off),
+      .update_step(update_step), .settle_tolerance(settle_tolerance), .level(sink_level)
+  );
+  initbalancedac_settling src_settling (
+      .demand(src_demand), .t_d(t_d), .t_d_off(t_d_off), .tau_on(tau_on), .tau_off(tau_off),
+      .update_step(update_step), .settle_tolerance(settle_tolerance), .level(src_level)
+  );
 
   // Output conductance, I = I_branches * (1 + g_out * (V_out - V_ref_out))
   // The calibration paths take it at vcal, because V(cal) depends on their own currents.
@@ -211,5 +149,51 @@ module initbalancedac_model (
   // Comparator, sign(I_src - I_sink - I_half + V_os / R_cal) at each strobe
   initial cmp = 1'b0;
   always @(posedge cmp_clk) cmp <= #1 (v_cal - vcal + v_os > 0.0);
+
+endmodule
+
+// First-order settling after a delay, t_d and tau_on up, t_d_off and tau_off down
+module initbalancedac_settling (
+    input  real demand,
+    input  real t_d,
+    input  real t_d_off,
+    input  real tau_on,
+    input  real tau_off,
+    input  real update_step,
+    input  real settle_tolerance,
+    output real level
+);
+
+  real goal = 0.0, from, tau, next = 0.0;
+  realtime start, due, last_due = 0;
+  bit settling;
+
+  initial level = 0.0;
+
+  // A later change never overtakes an earlier one, although the off delay is shorter.
+  always @(demand) begin
+    due = $realtime + ((demand > next) ? t_d : t_d_off) * 1e9;
+    if (due < last_due) due = last_due;
+    goal <= #(due - $realtime) demand;
+    last_due = due;
+    next = demand;
+  end
+
+  always @(goal) begin
+    from = level;
+    start = $realtime;
+    tau = (goal > from) ? tau_on : tau_off;
+    settling = 1'b1;
+  end
+
+  always begin
+    wait (settling);
+    #(update_step * 1e9);
+    level = goal + (from - goal) * $exp(-($realtime - start) * 1e-9 / tau);
+    if ($abs(level - goal) <= settle_tolerance * $abs(goal) + 1e-12) begin
+      level = goal;
+      settling = 1'b0;
+    end
+  end
 
 endmodule
