@@ -101,14 +101,9 @@ meas tran ical_before avg i(vvcal) from=$&step_from to=$&t_half_on
 meas tran ical_after find i(vvcal) at=$&step_to
 let half_step_ua = abs(ical_after - ical_before)*1e6
 
-* trim code held after done
-meas tran trim_bit0 find v(trim0) at=54u
-meas tran trim_bit1 find v(trim1) at=54u
-meas tran trim_bit2 find v(trim2) at=54u
-meas tran trim_bit3 find v(trim3) at=54u
-meas tran trim_bit4 find v(trim4) at=54u
-meas tran trim_bit5 find v(trim5) at=54u
-let trim_code = (trim_bit0 gt vmid) + 2*(trim_bit1 gt vmid) + 4*(trim_bit2 gt vmid) + 8*(trim_bit3 gt vmid) + 16*(trim_bit4 gt vmid) + 32*(trim_bit5 gt vmid)
+* trim code over the run, and held after done
+let trim = (v(trim0) gt vmid) + 2*(v(trim1) gt vmid) + 4*(v(trim2) gt vmid) + 8*(v(trim3) gt vmid) + 16*(v(trim4) gt vmid) + 32*(v(trim5) gt vmid)
+meas tran trim_code find trim at=54u
 let trim_margin_codes = trim_code
 if 63 - trim_code < trim_margin_codes
   let trim_margin_codes = 63 - trim_code
@@ -186,7 +181,6 @@ set wr_singlescale
 set wr_vecnames
 let cal = v(xdut.cal)
 let vcal_pin = v(vcal)
-let trim = (v(trim0) gt vmid) + 2*(v(trim1) gt vmid) + 4*(v(trim2) gt vmid) + 8*(v(trim3) gt vmid) + 16*(v(trim4) gt vmid) + 32*(v(trim5) gt vmid)
 let done_level = v(done)
 wrdata system_calibration.txt cal vcal_pin trim done_level
 .endc
