@@ -12,14 +12,14 @@ Rvcal vcal_src vcal 50
 Iref 0 iref dc 10u
 Rref_source iref 0 100meg
 Vtrim_high trim_high 0 {vh}
-Xreference avdd vh 0 iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
+Xreference avdd vh 0 vss_sense iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
 + vref_sink vref_source pbias nbias ihalf reference
 
 * Both arrays hang on the calibration node with the calibration path selected and
 * every branch off, so the node carries their drains and leakage.
 Vsink_off sink_off 0 {vdd}
 Vsource_off source_off 0 {vh}
-Xsink avdd 0 vref_sink pbias 0 0 0 0 0 0 0 0
+Xsink avdd 0 vss_sense vref_sink pbias 0 0 0 0 0 0 0 0
 + sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off 0 isink cal 0 sink_array
 Xsource vh 0 vref_source nbias 0 0 0 0 0 0 0 0
 + source_off source_off source_off source_off source_off source_off source_off source_off source_off 0 isrc cal source_array

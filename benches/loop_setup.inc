@@ -44,8 +44,8 @@ Xsource_path7 dvdd vh hold source_code source_en7 source_en_b7 control_path
 Xsource_path_cal dvdd vh hold source_cal source_cal_sel source_cal_sel_b control_path
 
 * reference and arrays
-Xreference avdd vh 0 iref t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vref_sink vref_source pbias nbias ihalf reference
-Xsink avdd 0 vref_sink pbias sink_en0 sink_en1 sink_en2 sink_en3 sink_en4 sink_en5 sink_en6 sink_en7
+Xreference avdd vh 0 vss_sense iref t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vref_sink vref_source pbias nbias ihalf reference
+Xsink avdd 0 vss_sense vref_sink pbias sink_en0 sink_en1 sink_en2 sink_en3 sink_en4 sink_en5 sink_en6 sink_en7
 + sink_en_b0 sink_en_b1 sink_en_b2 sink_en_b3 sink_en_b4 sink_en_b5 sink_en_b6 sink_en_b7
 + sink_cal_sel sink_cal_sel_b isink cal hold sink_array
 Xsource vh 0 vref_source nbias source_en0 source_en1 source_en2 source_en3 source_en4 source_en5 source_en6 source_en7

@@ -13,7 +13,7 @@ Rref_source iref 0 100meg
 
 * reference at trim 32; ihalf returns to the 2.5 V calibration level
 Vtrim_high trim_high 0 {vh}
-Xreference avdd vh 0 iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
+Xreference avdd vh 0 vss_sense iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
 + vref_sink vref_source pbias nbias ihalf reference
 Vhalf ihalf 0 2.5
 
@@ -60,7 +60,7 @@ Vcal_sel cal_code 0 dc 0
 Xpath_cal dvdd avdd hold cal_code cal_sel cal_sel_b control_path
 
 * array
-Xarray avdd 0 vref_sink pbias en0 en1 en2 en3 en4 en5 en6 en7
+Xarray avdd 0 vss_sense vref_sink pbias en0 en1 en2 en3 en4 en5 en6 en7
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isink cal hold sink_array
 
 * output level of each hold, moved in 100 ns while no bit changes

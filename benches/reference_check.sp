@@ -14,14 +14,14 @@ Rref_source iref 0 100meg
 
 * reference at trim 32; ihalf returns to the 2.5 V calibration level
 Vtrim_high trim_high 0 {vh}
-Xreference reference_avdd reference_vh 0 iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
+Xreference reference_avdd reference_vh 0 vss_sense iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
 + vref_sink vref_source pbias nbias ihalf reference
 Vhalf ihalf 0 2.5
 
 * sink array at code 0, controls at their avdd levels
 Vsink_off sink_off 0 0
 Vsink_off_b sink_off_b 0 {vdd}
-Xsink avdd 0 vref_sink pbias sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off
+Xsink avdd 0 vss_sense vref_sink pbias sink_off sink_off sink_off sink_off sink_off sink_off sink_off sink_off
 + sink_off_b sink_off_b sink_off_b sink_off_b sink_off_b sink_off_b sink_off_b sink_off_b sink_off sink_off_b
 + isink cal 0 sink_array
 

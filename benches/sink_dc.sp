@@ -2,6 +2,9 @@ Sink array DC: full scale, output compliance and all 256 codes
 
 .param hold=5u
 
+* resistance in the array's vss lead
+.param r_vss_lead=1u
+
 * supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -13,7 +16,7 @@ Rref_source iref 0 100meg
 
 * reference at trim 32; ihalf returns to the 2.5 V calibration level
 Vtrim_high trim_high 0 {vh}
-Xreference avdd vh 0 iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
+Xreference avdd vh 0 vss_sense iref 0 0 0 0 0 trim_high trim_high trim_high trim_high trim_high trim_high 0
 + vref_sink vref_source pbias nbias ihalf reference
 Vhalf ihalf 0 2.5
 
@@ -37,9 +40,10 @@ Xpath7 dvdd avdd hold code7 en7 en_b7 control_path
 Vcal_sel cal_code 0 dc 0
 Xpath_cal dvdd avdd hold cal_code cal_sel cal_sel_b control_path
 
-* array
-Xarray avdd 0 vref_sink pbias en0 en1 en2 en3 en4 en5 en6 en7
+* array, its vss through the lead resistance and its sense ground to the reference's
+Xarray avdd array_vss vss_sense vref_sink pbias en0 en1 en2 en3 en4 en5 en6 en7
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isink cal hold sink_array
+Rvss_lead array_vss 0 {r_vss_lead}
 
 * output at 2.5 V through the codes, then five levels from 0.8 to 4.5 V at full scale
 * Each level is held for four holds. They were lengthened when an ff_hot run drifted by

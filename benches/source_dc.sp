@@ -45,7 +45,7 @@ Xpatht4 dvdd vh hold trim4 t4 tb4 control_path
 Xpatht5 dvdd vh hold trim5 t5 tb5 control_path
 
 * reference and array
-Xreference avdd vh 0 iref t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vref_sink vref_source pbias nbias ihalf reference
+Xreference avdd vh 0 0 iref t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vref_sink vref_source pbias nbias ihalf reference
 Xsource vh 0 vref_source nbias en0 en1 en2 en3 en4 en5 en6 en7
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 cal_sel cal_sel_b isrc cal source_array
 

@@ -63,11 +63,11 @@ Xshift_trim5 dvdd vh vss hold_vh trim5_d trim_hi5 trim_lo5 level_shifter
 
 * supplies, reference and sensor
 Xmonitor avdd vh dvdd vss hold_avdd hold_vh supply_ok supply_monitor
-Xreference avdd vh vss iref trim_hi0 trim_hi1 trim_hi2 trim_hi3 trim_hi4 trim_hi5 trim_lo0 trim_lo1 trim_lo2 trim_lo3 trim_lo4 trim_lo5 vref_sink vref_source pbias nbias ihalf reference
+Xreference avdd vh vss vss_sense iref trim_hi0 trim_hi1 trim_hi2 trim_hi3 trim_hi4 trim_hi5 trim_lo0 trim_lo1 trim_lo2 trim_lo3 trim_lo4 trim_lo5 vref_sink vref_source pbias nbias ihalf reference
 Xsensor avdd dvdd vss cal vcal cmp_clk_d half_on ihalf cmp pbias cal_sensor
 
 * arrays
-Xsink avdd vss vref_sink pbias sink_on0 sink_on1 sink_on2 sink_on3 sink_on4 sink_on5 sink_on6 sink_on7 sink_off0 sink_off1 sink_off2 sink_off3 sink_off4 sink_off5 sink_off6 sink_off7 sink_cal sink_cal_b isink cal hold_vh sink_array
+Xsink avdd vss vss_sense vref_sink pbias sink_on0 sink_on1 sink_on2 sink_on3 sink_on4 sink_on5 sink_on6 sink_on7 sink_off0 sink_off1 sink_off2 sink_off3 sink_off4 sink_off5 sink_off6 sink_off7 sink_cal sink_cal_b isink cal hold_vh sink_array
 Xsource vh vss vref_source nbias src_on0 src_on1 src_on2 src_on3 src_on4 src_on5 src_on6 src_on7 src_off0 src_off1 src_off2 src_off3 src_off4 src_off5 src_off6 src_off7 src_cal src_cal_b isrc cal source_array
 
 .ends initbalancedac

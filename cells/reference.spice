@@ -1,6 +1,6 @@
 * Bias reference
 
-.subckt reference avdd vh vss iref trim0 trim1 trim2 trim3 trim4 trim5
+.subckt reference avdd vh vss vss_sense iref trim0 trim1 trim2 trim3 trim4 trim5
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 vref_sink vref_source pbias nbias ihalf
 
 * input device on the fixed string
@@ -26,7 +26,7 @@ XRstring3 string3 string4 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 XRstring4 string4 string5 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 XRstring5 string5 string6 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 XRstring6 string6 string7 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
-XRstring7 string7 vss vss sky130_fd_pr__res_high_po w=2.85 l=20.58
+XRstring7 string7 vss_sense vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 
 * source copy of Iref, sunk from the trimmed string
 * One degenerated NMOS copy replaces the old NMOS, PMOS and NMOS chain.
@@ -104,7 +104,7 @@ Xbuffer avdd vss string_top vref_sink pbias vref_buffer
 Xfollower vh vss trim_tap vref_source nbias vref_follower
 
 * decoupling
-XCstring string_top vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCstring string_top vss_sense sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCpbias pbias avdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCcascode cascode vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

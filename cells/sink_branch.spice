@@ -5,7 +5,7 @@
 * resistor bottom. The gate nodes are ports so that the loop testbench can
 * break each loop at its gate strap.
 .subckt sink_branch avdd vss en_b cal_sel cal_sel_b hold_vh drive
-+ gate_out pass_gate_out gate_cal pass_gate_cal isink cal top bottom
++ gate_out pass_gate_out gate_cal pass_gate_cal isink cal top bottom vss_sense
 + w_pass=256 pad=30 top_w=10 top_l=8 bottom_w=6 bottom_l=18
 
 * select output when en and not cal_sel, calibration when en and cal_sel
@@ -54,6 +54,6 @@ Rstrap_top source top sky130_fd_pr__res_generic_m1 w={top_w} l={top_l}
 
 * Return strap in met3, resistance x 2^k equal in every bit (0.141 Ohm at the MSB),
 * because a met1 strap cannot reach the MSB's budget.
-Rstrap_bottom bottom vss sky130_fd_pr__res_generic_m3 w={bottom_w} l={bottom_l}
+Rstrap_bottom bottom vss_sense sky130_fd_pr__res_generic_m3 w={bottom_w} l={bottom_l}
 
 .ends sink_branch

@@ -292,6 +292,7 @@ ROWS = [half + [centre] + half[::-1] for half, centre in zip(HALF_ROWS, CENTRES)
 
 GLOBAL_NETS = ["vss", "avdd", "vref_sink", "pbias", "cal_sel", "cal_sel_b", "hold_vh"]
 BRANCH_GAP = 4.0
+STAR_TIE = 4.0
 
 
 def budget(bit):
@@ -749,15 +750,20 @@ def sense_array(cell, x0, y0, levels):
                 jog = (low - 0.5, low) if k % 2 == 0 else (high, high + 0.5)
                 rect(cell, "met3", xs, jog[0], xs + 2 * width + 0.6, jog[1])
         rect(cell, "met3", xs, star_y + 3.0, xs + width, low)
-    label(cell, "met3", "vss", (star.left + star.right) / 2, star_y + 1.5)
+    x_star = (star.left + star.right) / 2
+    label(cell, "met3", "vss_sense", x_star, star_y + 1.5)
 
-    # tie the star bar and the ring to the vss track
+    # tie the star bar to the vss track through a marked strap, so vss_sense stays a port of its own
     y1, y2 = levels["vss"]
-    for x_tie, top_y in (((star.left + star.right) / 2, star_y), ((ring_box[0] + ring_box[2]) / 2, ring_box[1])):
-        if top_y == ring_box[1]:
-            stack(cell, "met1", "met3", x_tie - 1.0, ring_box[1], x_tie + 1.0, ring_box[1] + 0.5)
-        rect(cell, "met3", x_tie - 1.0, y1, x_tie + 1.0, top_y + 0.5)
-        stack(cell, "met2", "met3", x_tie - 1.0, y1, x_tie + 1.0, y2)
+    stack(cell, "met2", "met3", x_star - STAR_TIE / 2, y1, x_star + STAR_TIE / 2, y2)
+    strap(cell, "star", "met3", x_star - STAR_TIE / 2, y2, x_star + STAR_TIE / 2, star_y, along="y")
+
+    # tie the ring to the vss track
+    x_tie = (ring_box[0] + ring_box[2]) / 2
+    stack(cell, "met1", "met3", x_tie - 1.0, ring_box[1], x_tie + 1.0, ring_box[1] + 0.5)
+    rect(cell, "met3", x_tie - 1.0, y1, x_tie + 1.0, ring_box[1] + 0.5)
+    stack(cell, "met2", "met3", x_tie - 1.0, y1, x_tie + 1.0, y2)
+    label(cell, "met3", "vss", x_tie, (y2 + ring_box[1]) / 2)
     return {"left": left, "right": right, "kelvin": kelvin, "spines": spines, "ring": ring_box, "tracks": track_boxes,
             "ties": (star.left, star.right)}
 
@@ -841,17 +847,14 @@ def sink_array(layout):
 
 
 def report():
-    over = 0
+    """Print each strap's resistance from its own geometry; tests/test_layout.py judges the extracted paths."""
     for entry in STRAPS:
         line = f"strap {entry['name']:10s} {entry['metal']} w={entry['w']:g} l={entry['l']:g} R={entry['ohms']:.4f} Ohm"
         if entry["budget"] is not None:
-            within = entry["ohms"] <= entry["budget"] + 1e-9
-            over += not within
-            line += f", budget {entry['budget']:.3f} Ohm: {'within' if within else 'OVER'}"
+            line += f", budget {entry['budget']:.3f} Ohm"
         if entry["segments"] > 1:
             line += f", in {entry['segments']} segments"
         print(line)
-    return over
 
 
 # render a small picture of the array from its GDS
@@ -887,7 +890,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     cell = sink_array(layout)
-    over = report()
+    report()
     box = cell.dbbox()
     print(f"sink_array {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
     if not args.straps:
@@ -898,7 +901,7 @@ def main():
         if args.png:
             picture(gds, args.png, " ".join(["layout/sink_array.py"] + sys.argv[1:]))
             print(f"wrote {args.png} ({os.path.getsize(args.png)} bytes)")
-    return 1 if over else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,62 +1,203 @@
-# Sink array layout straps
+# Sink array sense paths from the extracted netlist
 
 import os
 import re
 import subprocess
 import sys
 
-ROOT = os.path.join(os.path.dirname(__file__), "..")
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 SCRIPT = os.path.join(ROOT, "layout", "sink_array.py")
+CONFIG = os.path.join("signoff", "sink_array.toml")
+NETLIST = os.path.join(ROOT, "build", "extracted", "sink_array.spice")
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
-LINE = re.compile(r"strap (\S+)\s+(met\d) w=([\d.]+) l=([\d.]+) R=([\d.]+) Ohm(?:, budget ([\d.]+) Ohm: (\w+))?")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "nokit"), "sky130A", "libs.tech", "ngspice", "r+c",
+                   "res_typical__cap_typical.spice")
+
+# sense unit at its nominal value; only the metal's share of each path is judged
+UNIT_OHMS = 2500.0
+MSB_BUDGET = 0.15
+SPREAD = 0.2
+_cache = {}
 
 
-def strap_report():
-    result = subprocess.run([PYTHON, SCRIPT, "--straps"], capture_output=True, text=True, check=False)
-    print(result.stdout)
+def kit_sheets():
+    with open(KIT) as handle:
+        text = handle.read()
+    sheets = {}
+    for metal in range(1, 6):
+        match = re.search(rf"\brm{metal}\s*=\s*([\d.]+)", text)
+        assert match, f"no rm{metal} in {KIT}"
+        sheets[f"sky130_fd_pr__res_generic_m{metal}"] = float(match.group(1))
+    return sheets
+
+
+def extracted_netlist():
+    """Draw the array, extract it and return the netlist's lines, continuations joined."""
+    if "lines" in _cache:
+        return _cache["lines"]
+    print("drawing the sink array")
+    result = subprocess.run([PYTHON, SCRIPT, "--out", os.path.join(ROOT, "build", "gds")], cwd=ROOT,
+                            capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stdout + result.stderr
-    straps = {}
-    for line in result.stdout.splitlines():
-        if line.startswith("strap "):
-            match = LINE.match(line)
-            assert match, f"unparsed line: {line}"
-            name, metal, width, length, ohms, budget, verdict = match.groups()
-            straps[name] = (metal, float(width), float(length), float(ohms), budget and float(budget), verdict)
-    return straps
+    if os.path.exists(NETLIST):
+        os.remove(NETLIST)
+    print("extracting it with signoff extract")
+    result = subprocess.run(["signoff", "extract", CONFIG], cwd=ROOT, capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert os.path.exists(NETLIST), f"signoff extract wrote no {NETLIST}"
+    lines = []
+    with open(NETLIST) as handle:
+        for line in handle:
+            line = line.rstrip("\n")
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.startswith("*"):
+                lines.append(line)
+    _cache["lines"] = lines
+    return lines
 
 
-def test_every_strap_resistance_follows_its_geometry():
-    sheet = {"met1": 0.125, "met3": 0.047}
-    straps = strap_report()
-    assert straps, "the script printed no strap"
-    for name, (metal, width, length, ohms, _, _) in straps.items():
-        assert abs(ohms - sheet[metal] * length / width) < 1e-4, name
+def resistors():
+    """Metal resistors (a, b, ohms, model, w, l) and sense units (a, b) of the extracted array."""
+    sheets = kit_sheets()
+    metal, units = [], []
+    for line in extracted_netlist():
+        fields = line.split()
+        name = fields[0].lower()
+        if name.startswith("r") and len(fields) == 4 and float(fields[3]) >= 1e12:
+            # the extraction ties each resistor body, a floating net, to ground through this
+            continue
+        if name.startswith("r"):
+            assert len(fields) >= 6, f"unparsed resistor line: {line}"
+            model = fields[3]
+            assert model in sheets, f"resistor of an unknown model: {line}"
+            values = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+            assert "w" in values and "l" in values, f"resistor without w and l: {line}"
+            width, length = float(values["w"]), float(values["l"])
+            metal.append((fields[1], fields[2], sheets[model] * length / width, model, width, length))
+        elif name.startswith("x") and any(field.startswith("sky130_fd_pr__res_high_po") for field in fields):
+            units.append((fields[1], fields[2]))
+    return metal, units
 
 
-def test_msb_sense_straps_meet_the_budget():
-    straps = strap_report()
-    for name in ("top7", "bottom7"):
-        metal, width, length, ohms, budget, verdict = straps[name]
-        assert budget == 0.15 and verdict == "within" and ohms <= 0.15, name
-    assert straps["bottom7"][0] == "met3"
+def path_resistance(metal, units, start, end, metal_scale):
+    """Resistance from start to end through metal resistors and sense units, by nodal analysis."""
+    # join the ends of every metal resistor when the metal is left out
+    parent = {}
+
+    def root(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    if metal_scale == 0:
+        for a, b, *_ in metal:
+            parent[root(a)] = root(b)
+        edges = [(root(a), root(b), UNIT_OHMS) for a, b in units]
+        start, end = root(start), root(end)
+        if start == end:
+            return 0.0
+    else:
+        edges = [(a, b, ohms * metal_scale) for a, b, ohms, *_ in metal] + [(a, b, UNIT_OHMS) for a, b in units]
+
+    # keep only the part connected to start
+    reach, frontier = {start}, [start]
+    while frontier:
+        node = frontier.pop()
+        for a, b, _ in edges:
+            for here, there in ((a, b), (b, a)):
+                if here == node and there not in reach:
+                    reach.add(there)
+                    frontier.append(there)
+    assert end in reach, f"no resistive path from {start} to {end} in the extracted netlist"
+    nodes = sorted(reach - {end})
+    index = {node: i for i, node in enumerate(nodes)}
+    size = len(nodes)
+    matrix = [[0.0] * (size + 1) for _ in range(size)]
+    for a, b, ohms in edges:
+        if a not in reach or a == b:
+            continue
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                matrix[index[here]][index[here]] += 1 / ohms
+                if there in index:
+                    matrix[index[here]][index[there]] -= 1 / ohms
+    matrix[index[start]][size] = 1.0
+    return solve(matrix)[index[start]]
 
 
-def test_bottom_straps_hold_resistance_times_weight_equal():
-    straps = strap_report()
-    weighted = {bit: straps[f"bottom{bit}"][3] * 2 ** bit for bit in range(8)}
-    print("R x 2^k per bit:", {bit: round(value, 3) for bit, value in weighted.items()})
+def solve(matrix):
+    """Gaussian elimination with partial pivoting on an augmented matrix."""
+    size = len(matrix)
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        assert abs(matrix[column][column]) > 1e-30, "singular nodal matrix"
+        for row in range(column + 1, size):
+            factor = matrix[row][column] / matrix[column][column]
+            if factor:
+                for k in range(column, size + 1):
+                    matrix[row][k] -= factor * matrix[column][k]
+    values = [0.0] * size
+    for row in range(size - 1, -1, -1):
+        total = matrix[row][size] - sum(matrix[row][k] * values[k] for k in range(row + 1, size))
+        values[row] = total / matrix[row][row]
+    return values
+
+
+def sense_paths():
+    """Metal resistance of each branch from its Kelvin point (top) to the sense ground."""
+    if "paths" in _cache:
+        return _cache["paths"]
+    metal, units = resistors()
+    assert metal, "the extracted netlist holds no metal resistor"
+    paths = {}
     for bit in range(8):
-        assert straps[f"bottom{bit}"][0] == "met3", bit
-        assert abs(weighted[bit] / weighted[7] - 1) <= 0.2, bit
-    assert straps["bottom7"][3] <= 0.15
+        whole = path_resistance(metal, units, f"top{bit}", "vss_sense", 1.0)
+        bare = path_resistance(metal, units, f"top{bit}", "vss_sense", 0.0)
+        paths[bit] = (whole - bare, bare)
+    _cache["paths"] = paths
+    return paths
+
+
+def test_units_of_each_branch_are_found():
+    for bit, (_, bare) in sense_paths().items():
+        expected = 20000.0 / 2 ** bit
+        print(f"bit {bit}: units {bare:.1f} Ohm, {expected:.1f} Ohm expected")
+        assert abs(bare / expected - 1) < 1e-3, bit
+
+
+def test_every_branch_has_metal_in_its_sense_path():
+    metal, _ = resistors()
+    for bit in range(8):
+        nets = {a for a, b, *_ in metal} | {b for a, b, *_ in metal}
+        assert f"bottom{bit}" in nets, f"no metal resistor on bottom{bit}"
+        assert sense_paths()[bit][0] > 0.01 * 2 ** (7 - bit), f"bit {bit}: no metal in the sense path"
+
+
+def test_sense_paths_hold_resistance_times_weight_equal():
+    paths = sense_paths()
+    weighted = {bit: ohms * 2 ** bit for bit, (ohms, _) in paths.items()}
+    middle = sorted(weighted.values())[len(weighted) // 2]
+    misses = []
+    for bit in range(8):
+        ohms = paths[bit][0]
+        budget = MSB_BUDGET * 2 ** (7 - bit)
+        share = weighted[bit] / middle - 1
+        verdict = "within" if ohms <= budget + 1e-9 and abs(share) <= SPREAD else "OVER"
+        print(f"bit {bit}: sense path metal {ohms:.4f} Ohm, R x 2^k {weighted[bit]:.3f} Ohm "
+              f"({100 * share:+.1f}% from the median), budget {budget:.3f} Ohm: {verdict}")
+        if verdict != "within":
+            misses.append(bit)
+    assert not misses, f"sense paths OVER their budget or off R x 2^k: bits {misses}"
 
 
 def test_sheet_resistances_are_the_kit_typical_ones():
-    kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "ngspice", "r+c",
-                       "res_typical__cap_typical.spice")
-    with open(kit) as handle:
-        text = handle.read()
-    for metal, key in (("met1", "rm1"), ("met3", "rm3")):
-        value = float(re.search(rf"\b{key}\s*=\s*([\d.]+)", text).group(1))
-        source = open(SCRIPT).read()
-        assert re.search(rf'"{metal}": {value}\b', source), (metal, value)
+    sheets = kit_sheets()
+    with open(SCRIPT) as handle:
+        line = next(line for line in handle if line.startswith("SHEET = "))
+    entries = re.findall(r'"met(\d)": ([\d.]+)', line)
+    assert entries, f"unparsed line: {line}"
+    for metal, value in entries:
+        print(f"met{metal}: {value} Ohm/sq in the script")
+        assert float(value) == sheets[f"sky130_fd_pr__res_generic_m{metal}"], metal
