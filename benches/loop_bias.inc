@@ -22,7 +22,7 @@ Xtrim4 dvdd vh hold trim_low t4 tb4 control_path
 Xtrim5 dvdd vh hold trim_high t5 tb5 control_path
 
 * reference at trim 32
-Xreference avdd vh 0 iref t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vref_sink vref_source pbias nbias ihalf reference
+Xreference avdd vh 0 vss_sense iref t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vref_sink vref_source pbias nbias ihalf reference
 
 * electrode return
 Vreturn electrode_return 0 2.25

@@ -14,7 +14,7 @@ Xsink_path7 dvdd avdd hold sink_code sink_en7 sink_en_b7 control_path
 Xsink_path_cal dvdd avdd hold sink_cal sink_cal_sel sink_cal_sel_b control_path
 
 * array
-Xsink avdd 0 vref_sink pbias sink_en0 sink_en1 sink_en2 sink_en3 sink_en4 sink_en5 sink_en6 sink_en7
+Xsink avdd 0 vss_sense vref_sink pbias sink_en0 sink_en1 sink_en2 sink_en3 sink_en4 sink_en5 sink_en6 sink_en7
 + sink_en_b0 sink_en_b1 sink_en_b2 sink_en_b3 sink_en_b4 sink_en_b5 sink_en_b6 sink_en_b7
 + sink_cal_sel sink_cal_sel_b isink cal hold sink_array
 

@@ -7,6 +7,9 @@ Vcal_level cal_level 0 2.5
 Rcal cal cal_level 2.5k
 Vhalf ihalf 0 2.5
 
+* reference string returned to ground, with no sink array here
+Vsense_ground vss_sense 0 0
+
 * output held at its level for the operating point
 * The inductor is open at every analysed frequency, so the loops see the electrode model.
 .param swing=0.8
