@@ -7,6 +7,7 @@
 * inp takes vref_sink, inn the Kelvin-sensed resistor top; out rises when inn < inp.
 .subckt ota_sink avdd vss inp inn out pbias
 + w_tail=6.4 w_in=100 l_in=10 w_load=10 l_load=12 w_mirror=12 l_mirror=8
++ w_cas=12 l_cas=1 l_shift=150
 
 * tail, 8 uA from pbias (10 uA per 8 um at l=4)
 XMtail tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_tail} l=4 ad={0.5*w_tail} as={0.5*w_tail} pd={2*(w_tail+0.5)} ps={2*(w_tail+0.5)}
@@ -22,9 +23,22 @@ XMload_r right right vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} 
 * pull-down leg, 1:1 from the left load
 XMdown out left vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} ad={0.5*w_load} as={0.5*w_load} pd={2*(w_load+0.5)} ps={2*(w_load+0.5)}
 
-* pull-up path, right load turned over by a PMOS mirror
+* pull-up path, right load turned over by a cascoded PMOS mirror
 XMturn turn right vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} ad={0.5*w_load} as={0.5*w_load} pd={2*(w_load+0.5)} ps={2*(w_load+0.5)}
-XMup_d turn turn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
-XMup out turn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
+
+* level shift for the cascode gates, about 150 kOhm at 4 uA
+* The cascodes hold both mirror devices at one drain voltage. The shift also sets
+* turn near 1.3 V, close to the left load and the output, so turn and the
+* pull-down leg see their loads' drain voltage too.
+XRshift mirror turn vss sky130_fd_pr__res_high_po w=0.35 l={l_shift}
+
+* mirror, long for matching
+XMup_d mirror_d mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
+XMup mirror_u mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
+
+* mirror cascodes
+* Keep l off 2 um: at ff_hot that bin raised the offset to 3.4 mV.
+XMcas_d mirror turn mirror_d avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_cas} l={l_cas} ad={0.5*w_cas} as={0.5*w_cas} pd={2*(w_cas+0.5)} ps={2*(w_cas+0.5)}
+XMcas_u out turn mirror_u avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_cas} l={l_cas} ad={0.5*w_cas} as={0.5*w_cas} pd={2*(w_cas+0.5)} ps={2*(w_cas+0.5)}
 
 .ends ota_sink

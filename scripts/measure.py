@@ -56,6 +56,26 @@ def dnl(currents):
     }
 
 
+def branch_errors(currents):
+    """Error of each bit's current against its binary weight, in percent of the end-point LSB line."""
+    if len(currents) != 256:
+        raise MeasureError(f"branch errors need 256 codes, got {len(currents)}")
+    lsb = (currents[255] - currents[0]) / 255
+    if lsb == 0:
+        raise MeasureError("full scale equals zero scale")
+    return [((currents[1 << bit] - currents[0]) / ((1 << bit) * lsb) - 1) * 100 for bit in range(8)]
+
+
+def inl_max(currents):
+    """Largest INL magnitude against the end-point line, in LSB."""
+    if len(currents) != 256:
+        raise MeasureError(f"INL needs 256 codes, got {len(currents)}")
+    lsb = (currents[255] - currents[0]) / 255
+    if lsb == 0:
+        raise MeasureError("full scale equals zero scale")
+    return max(abs((currents[code] - currents[0]) / lsb - code) for code in range(256))
+
+
 def crossing(time, values, level, start, rising):
     """First time after index start where values cross level in the given direction, interpolated."""
     for index in range(max(start, 1), len(values)):
@@ -175,9 +195,17 @@ def show(name, value):
 
 def run_dnl(path):
     _, rows = read_table(path)
-    figures = dnl([row[-1] for row in rows])
+    currents = [row[-1] for row in rows]
+    figures = dnl(currents)
     for name in ("dnl_min_lsb", "dnl_min_code", "dnl_abs_max_lsb", "msb_error_lsb", "lsb_ua"):
         show(name, figures[name])
+
+    # print the error of every bit and the INL
+    errors = branch_errors(currents)
+    for bit, error in enumerate(errors):
+        show(f"branch_error{bit}_pct", error)
+    show("branch_error_max_pct", max(abs(error) for error in errors))
+    show("inl_max_lsb", inl_max(currents))
 
 
 def kick(time, reference, edge, stop):

@@ -76,6 +76,83 @@ def test_dnl_flat_output_fails():
         measure.dnl([1e-3] * 256)
 
 
+# branch errors and INL
+
+def weighted_codes(errors):
+    """Codes of a DAC whose bit k weighs 2^k LSB times (1 + errors[k])."""
+    weights = [LSB * (1 << bit) * (1 + errors.get(bit, 0.0)) for bit in range(8)]
+    return [sum(weights[bit] for bit in range(8) if code >> bit & 1) for code in range(256)]
+
+
+def test_branch_error_known_answer():
+    errors = measure.branch_errors(weighted_codes({3: 0.004}))
+    # bit 3 is 0.032 LSB heavy, so the end-point LSB grows by 0.032/255
+    assert errors[3] == pytest.approx(0.38740, abs=2e-5)
+    assert errors[0] == pytest.approx(-0.012548, abs=2e-6)
+    assert errors[7] == pytest.approx(errors[0], abs=1e-9)
+
+
+def test_branch_error_sign_of_current_does_not_matter():
+    currents = weighted_codes({5: -0.006})
+    positive = measure.branch_errors(currents)
+    negative = measure.branch_errors([-value for value in currents])
+    assert negative == pytest.approx(positive)
+    assert positive[5] < -0.5
+
+
+def test_branch_error_offset_removed():
+    errors = measure.branch_errors([value + 3e-6 for value in weighted_codes({1: 0.01})])
+    # an offset at code 0 must not reach the bit weights
+    assert errors[1] == pytest.approx(0.99208, abs=2e-5)
+
+
+def test_branch_error_max_picked_in_both_orders(tmp_path):
+    first = write(tmp_path / "first.txt", ["index", "current"], list(enumerate(weighted_codes({1: 0.003, 3: -0.005}))))
+    second = write(tmp_path / "second.txt", ["index", "current"], list(enumerate(weighted_codes({1: -0.005, 3: 0.003}))))
+    code, figures = run_script("dnl", first)
+    assert code == 0
+    assert figures["branch_error_max_pct"] == pytest.approx(abs(figures["branch_error3_pct"]))
+    assert figures["branch_error3_pct"] < -0.4
+    code, figures = run_script("dnl", second)
+    assert code == 0
+    assert figures["branch_error_max_pct"] == pytest.approx(abs(figures["branch_error1_pct"]))
+    assert figures["branch_error1_pct"] < -0.4
+
+
+def test_inl_bow_known_answer():
+    currents = [LSB * (code + 0.5 * math.sin(math.pi * code / 255)) for code in range(256)]
+    assert measure.inl_max(currents) == pytest.approx(0.5, abs=1e-4)
+    assert measure.inl_max([-value for value in currents]) == pytest.approx(0.5, abs=1e-4)
+
+
+def test_inl_worst_picked_in_both_orders():
+    first = [LSB * (code + (0.3 if code == 40 else 0) - (0.6 if code == 200 else 0)) for code in range(256)]
+    second = [LSB * (code - (0.6 if code == 40 else 0) + (0.3 if code == 200 else 0)) for code in range(256)]
+    assert measure.inl_max(first) == pytest.approx(0.6, abs=1e-9)
+    assert measure.inl_max(second) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_branch_error_and_inl_need_256_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.branch_errors(ideal_codes()[:255])
+    with pytest.raises(measure.MeasureError):
+        measure.inl_max(ideal_codes()[:255])
+
+
+def test_branch_error_and_inl_flat_output_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.branch_errors([1e-3] * 256)
+    with pytest.raises(measure.MeasureError):
+        measure.inl_max([1e-3] * 256)
+
+
+def test_short_code_file_prints_no_branch_error(tmp_path):
+    path = write(tmp_path / "codes.txt", ["index", "current"], list(enumerate(ideal_codes()[:200])))
+    code, figures = run_script("dnl", path)
+    assert code != 0
+    assert "branch_error_max_pct" not in figures
+
+
 # settling
 
 def step_response(tau_on, tau_off, final=2.55e-3, on=1e-6, off=11e-6, end=20e-6, points=20000):
