@@ -17,172 +17,175 @@ XRunit5 unit5 unit6 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 XRunit6 unit6 fine0 vss sky130_fd_pr__res_high_po w=2.85 l=20.58
 
 * fixed part, 900 ohm of steps
-* Each step is two short 5.73 um wide segments in parallel, 100 ohm each,
-* because a 50 ohm segment of this poly is shorter than its own heads allow.
-XRfine0a fine0 fine1 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine0b fine0 fine1 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine1a fine1 fine2 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine1b fine1 fine2 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine2a fine2 fine3 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine2b fine2 fine3 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine3a fine3 fine4 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine3b fine3 fine4 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine4a fine4 fine5 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine4b fine4 fine5 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine5a fine5 fine6 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine5b fine5 fine6 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine6a fine6 fine7 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine6b fine6 fine7 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine7a fine7 fine8 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine7b fine7 fine8 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine8a fine8 fine9 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine8b fine8 fine9 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine9a fine9 fine10 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine9b fine9 fine10 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine10a fine10 fine11 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine10b fine10 fine11 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine11a fine11 fine12 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine11b fine11 fine12 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine12a fine12 fine13 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine12b fine12 fine13 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine13a fine13 fine14 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine13b fine13 fine14 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine14a fine14 fine15 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine14b fine14 fine15 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine15a fine15 fine16 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine15b fine15 fine16 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine16a fine16 fine17 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine16b fine16 fine17 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine17a fine17 tap0 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRfine17b fine17 tap0 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
+* Each step is two 5.73 um wide segments of the kit's minimum length, 0.50 um, in
+* parallel, about 101 ohm each and 50.6 ohm a step at tt. A 50 ohm segment of this
+* poly would be shorter than the kit allows. Each step is mostly head resistance, about
+* 58% in the kit's model, whose temperature coefficient has the opposite sign to the
+* body's. The model gives the heads none, so simulation shows the body's drift alone.
+XRfine0a fine0 fine1 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine0b fine0 fine1 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine1a fine1 fine2 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine1b fine1 fine2 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine2a fine2 fine3 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine2b fine2 fine3 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine3a fine3 fine4 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine3b fine3 fine4 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine4a fine4 fine5 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine4b fine4 fine5 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine5a fine5 fine6 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine5b fine5 fine6 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine6a fine6 fine7 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine6b fine6 fine7 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine7a fine7 fine8 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine7b fine7 fine8 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine8a fine8 fine9 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine8b fine8 fine9 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine9a fine9 fine10 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine9b fine9 fine10 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine10a fine10 fine11 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine10b fine10 fine11 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine11a fine11 fine12 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine11b fine11 fine12 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine12a fine12 fine13 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine12b fine12 fine13 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine13a fine13 fine14 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine13b fine13 fine14 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine14a fine14 fine15 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine14b fine14 fine15 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine15a fine15 fine16 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine15b fine15 fine16 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine16a fine16 fine17 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine16b fine16 fine17 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine17a fine17 tap0 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRfine17b fine17 tap0 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
 
 * tap steps, tap63 is tail
-XRstep0a tap0 tap1 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep0b tap0 tap1 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep1a tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep1b tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep2a tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep2b tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep3a tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep3b tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep4a tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep4b tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep5a tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep5b tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep6a tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep6b tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep7a tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep7b tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep8a tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep8b tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep9a tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep9b tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep10a tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep10b tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep11a tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep11b tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep12a tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep12b tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep13a tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep13b tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep14a tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep14b tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep15a tap15 tap16 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep15b tap15 tap16 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep16a tap16 tap17 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep16b tap16 tap17 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep17a tap17 tap18 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep17b tap17 tap18 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep18a tap18 tap19 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep18b tap18 tap19 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep19a tap19 tap20 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep19b tap19 tap20 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep20a tap20 tap21 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep20b tap20 tap21 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep21a tap21 tap22 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep21b tap21 tap22 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep22a tap22 tap23 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep22b tap22 tap23 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep23a tap23 tap24 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep23b tap23 tap24 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep24a tap24 tap25 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep24b tap24 tap25 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep25a tap25 tap26 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep25b tap25 tap26 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep26a tap26 tap27 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep26b tap26 tap27 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep27a tap27 tap28 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep27b tap27 tap28 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep28a tap28 tap29 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep28b tap28 tap29 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep29a tap29 tap30 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep29b tap29 tap30 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep30a tap30 tap31 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep30b tap30 tap31 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep31a tap31 tap32 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep31b tap31 tap32 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep32a tap32 tap33 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep32b tap32 tap33 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep33a tap33 tap34 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep33b tap33 tap34 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep34a tap34 tap35 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep34b tap34 tap35 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep35a tap35 tap36 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep35b tap35 tap36 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep36a tap36 tap37 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep36b tap36 tap37 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep37a tap37 tap38 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep37b tap37 tap38 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep38a tap38 tap39 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep38b tap38 tap39 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep39a tap39 tap40 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep39b tap39 tap40 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep40a tap40 tap41 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep40b tap40 tap41 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep41a tap41 tap42 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep41b tap41 tap42 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep42a tap42 tap43 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep42b tap42 tap43 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep43a tap43 tap44 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep43b tap43 tap44 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep44a tap44 tap45 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep44b tap44 tap45 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep45a tap45 tap46 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep45b tap45 tap46 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep46a tap46 tap47 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep46b tap46 tap47 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep47a tap47 tap48 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep47b tap47 tap48 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep48a tap48 tap49 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep48b tap48 tap49 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep49a tap49 tap50 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep49b tap49 tap50 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep50a tap50 tap51 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep50b tap50 tap51 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep51a tap51 tap52 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep51b tap51 tap52 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep52a tap52 tap53 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep52b tap52 tap53 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep53a tap53 tap54 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep53b tap53 tap54 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep54a tap54 tap55 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep54b tap54 tap55 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep55a tap55 tap56 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep55b tap55 tap56 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep56a tap56 tap57 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep56b tap56 tap57 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep57a tap57 tap58 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep57b tap57 tap58 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep58a tap58 tap59 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep58b tap58 tap59 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep59a tap59 tap60 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep59b tap59 tap60 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep60a tap60 tap61 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep60b tap60 tap61 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep61a tap61 tap62 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep61b tap61 tap62 vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep62a tap62 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRstep62b tap62 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.48
+XRstep0a tap0 tap1 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep0b tap0 tap1 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep1a tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep1b tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep2a tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep2b tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep3a tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep3b tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep4a tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep4b tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep5a tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep5b tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep6a tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep6b tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep7a tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep7b tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep8a tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep8b tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep9a tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep9b tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep10a tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep10b tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep11a tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep11b tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep12a tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep12b tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep13a tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep13b tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep14a tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep14b tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep15a tap15 tap16 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep15b tap15 tap16 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep16a tap16 tap17 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep16b tap16 tap17 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep17a tap17 tap18 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep17b tap17 tap18 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep18a tap18 tap19 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep18b tap18 tap19 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep19a tap19 tap20 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep19b tap19 tap20 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep20a tap20 tap21 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep20b tap20 tap21 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep21a tap21 tap22 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep21b tap21 tap22 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep22a tap22 tap23 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep22b tap22 tap23 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep23a tap23 tap24 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep23b tap23 tap24 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep24a tap24 tap25 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep24b tap24 tap25 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep25a tap25 tap26 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep25b tap25 tap26 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep26a tap26 tap27 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep26b tap26 tap27 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep27a tap27 tap28 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep27b tap27 tap28 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep28a tap28 tap29 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep28b tap28 tap29 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep29a tap29 tap30 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep29b tap29 tap30 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep30a tap30 tap31 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep30b tap30 tap31 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep31a tap31 tap32 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep31b tap31 tap32 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep32a tap32 tap33 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep32b tap32 tap33 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep33a tap33 tap34 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep33b tap33 tap34 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep34a tap34 tap35 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep34b tap34 tap35 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep35a tap35 tap36 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep35b tap35 tap36 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep36a tap36 tap37 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep36b tap36 tap37 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep37a tap37 tap38 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep37b tap37 tap38 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep38a tap38 tap39 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep38b tap38 tap39 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep39a tap39 tap40 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep39b tap39 tap40 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep40a tap40 tap41 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep40b tap40 tap41 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep41a tap41 tap42 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep41b tap41 tap42 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep42a tap42 tap43 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep42b tap42 tap43 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep43a tap43 tap44 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep43b tap43 tap44 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep44a tap44 tap45 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep44b tap44 tap45 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep45a tap45 tap46 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep45b tap45 tap46 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep46a tap46 tap47 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep46b tap46 tap47 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep47a tap47 tap48 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep47b tap47 tap48 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep48a tap48 tap49 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep48b tap48 tap49 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep49a tap49 tap50 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep49b tap49 tap50 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep50a tap50 tap51 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep50b tap50 tap51 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep51a tap51 tap52 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep51b tap51 tap52 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep52a tap52 tap53 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep52b tap52 tap53 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep53a tap53 tap54 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep53b tap53 tap54 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep54a tap54 tap55 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep54b tap54 tap55 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep55a tap55 tap56 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep55b tap55 tap56 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep56a tap56 tap57 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep56b tap56 tap57 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep57a tap57 tap58 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep57b tap57 tap58 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep58a tap58 tap59 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep58b tap58 tap59 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep59a tap59 tap60 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep59b tap59 tap60 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep60a tap60 tap61 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep60b tap60 tap61 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep61a tap61 tap62 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep61b tap61 tap62 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep62a tap62 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRstep62b tap62 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.50
 
 * tap tree, one level per trim bit, bit 0 nearest the string
 * PMOS with the gate at 0 V and the channel above 4 V, so every level has over 2 V of drive

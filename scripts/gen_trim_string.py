@@ -17,11 +17,14 @@ for i in range(7):
     add(f"XRunit{i} {nodes[i]} {nodes[i+1]} vss sky130_fd_pr__res_high_po w=2.85 l=20.58")
 add("")
 add("* fixed part, 900 ohm of steps")
-add("* Each step is two short 5.73 um wide segments in parallel, 100 ohm each,")
-add("* because a 50 ohm segment of this poly is shorter than its own heads allow.")
+add("* Each step is two 5.73 um wide segments of the kit's minimum length, 0.50 um, in")
+add("* parallel, about 101 ohm each and 50.6 ohm a step at tt. A 50 ohm segment of this")
+add("* poly would be shorter than the kit allows. Each step is mostly head resistance, about")
+add("* 58% in the kit's model, whose temperature coefficient has the opposite sign to the")
+add("* body's. The model gives the heads none, so simulation shows the body's drift alone.")
 def step(name, a, b):
-    add(f"XR{name}a {a} {b} vss sky130_fd_pr__res_high_po w=5.73 l=0.48")
-    add(f"XR{name}b {a} {b} vss sky130_fd_pr__res_high_po w=5.73 l=0.48")
+    add(f"XR{name}a {a} {b} vss sky130_fd_pr__res_high_po w=5.73 l=0.50")
+    add(f"XR{name}b {a} {b} vss sky130_fd_pr__res_high_po w=5.73 l=0.50")
 chain = [f"fine{i}" for i in range(18)] + [f"tap{i}" for i in range(63)] + ["tail"]
 for index in range(81):
     if index == 18:
