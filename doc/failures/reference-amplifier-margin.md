@@ -7,3 +7,5 @@ An operating-point run of the same deck at tt (kept outside the repository) show
 Both output stages now carry 80 µA, with the output device widened in step (follower w=200 l=1, buffer w=100 l=2) so that it keeps its current density and stays saturated with 0.2 V across it. The Miller capacitors and nulling resistors are unchanged. The least margins are now 59.2 deg for the buffer and 60.8 deg for the follower at tt, 64.8 and 64.5 deg at ss_cold, and 57.0 and 58.1 deg at ff_hot (reference_loop at each corner). The reference draws 70 µA more, and reference_check at tt prints iq_ua = 216.8.
 
 At a code-255 on edge, vref_sink still peaks 19.8 mV about 30 ns after the edge, against 17.8 mV before, because the loop cannot act that fast. It then recovers sooner: after 200 ns it stays within 4.5 mV instead of 8.0 mV, and the sink overshoot at code 255 fell from 1.23% to 0.93% (sink_step at tt).
+
+On the source side at tt, vref_kick_mv at code 255 fell from 4.57 to 2.18 mV. The source overshoot at code 128 rose from 0.96% to 1.36%, and at code 255 it fell from 0.31% to 0.10% (source_step at tt).
