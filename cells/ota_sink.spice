@@ -30,7 +30,13 @@ XMturn turn right vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} ad=
 * The cascodes hold both mirror devices at one drain voltage. The shift also sets
 * turn near 1.3 V, close to the left load and the output, so turn and the
 * pull-down leg see their loads' drain voltage too.
-XRshift mirror turn vss sky130_fd_pr__res_high_po w=0.35 l={l_shift}
+* Drawn as six series segments, one line each, so that LVS pairs them with the layout.
+XRshift1 mirror shift1 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
+XRshift2 shift1 shift2 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
+XRshift3 shift2 shift3 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
+XRshift4 shift3 shift4 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
+XRshift5 shift4 shift5 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
+XRshift6 shift5 turn vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
 
 * mirror, long for matching
 XMup_d mirror_d mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}

@@ -247,6 +247,10 @@ def sense_row(cell, x, y, units):
     return heads[1:-1], [heads[0], heads[-1]], right
 
 
+# widest pass finger; the pocket's tap ring on all four sides keeps every diffusion within latch-up distance
+PASS_FINGER = 32.0
+
+
 # thick-oxide nfet pair in its own isolated p-well, both sources on one bar
 def pass_pair(cell, x, y, wf, nf, gate_nets, drain_nets, source):
     devices = []
@@ -318,40 +322,108 @@ def force_width(bit):
     return 2.0 if bit >= 4 else 1.0
 
 
+# symmetric OTA sizes, as in cells/ota_sink.spice; w_in is set per bit
+OTA_SINK_SIZES = {"w_tail": 6.4, "l_tail": 4, "l_in": 2, "w_load": 10, "l_load": 12, "w_mirror": 12, "l_mirror": 8,
+                  "w_cas": 12, "l_cas": 1, "w_shift": 0.35, "l_shift": 150}
+OTA_SINK_W_IN = {0: 20, 1: 20, 2: 80, 3: 80, 4: 80}
+
+# level-shift resistor segments, as written in the cell
+SHIFT_SEGMENTS = 6
+
+
 # symmetric OTA: loads and mirror legs in common centroid, input pair ABBA over BAAB
-# The small pair of bits 0 and 1 keeps the finger count of the full one, so its rows
-# stay as long and the gate pads still fit over the branch.
 def ota_sink(cell, lower, upper, bit, rows, top, drive):
-    size = {"w_tail": 6.4, "l_tail": 4, "w_in": 20 if bit <= 1 else 80, "l_in": 2, "w_load": 10, "l_load": 12,
-            "w_mirror": 12, "l_mirror": 8}
+    size = dict(OTA_SINK_SIZES, w_in=OTA_SINK_W_IN[bit])
     y_n1, y_n2 = rows["lower"][:2]
     y_p, y_p2 = rows["upper"][:2]
-    fingers, _ = pair_fingers(80, 2)
-    finger = snap(size["w_in"] / (2 * fingers))
 
-    # place loads and mirror legs, two rows (L R D T / T D R L)
-    order = [("vss", "left", "left"), ("vss", "right", "right"), ("vss", drive, "left"), ("vss", "turn", "right")]
-    n_cursor = 0.0
-    for y_row, legs in ((y_n1, order), (y_n2, order[::-1])):
-        stripes, gates = [], []
-        for source_net, drain_net, gate_net in legs:
-            stripes += [source_net, drain_net]
-            gates += [gate_net, gate_net]
-        stripes.append("vss")
-        end, _ = place(cell, lower, 2.0, y_row, "n", snap(size["w_load"] / 4), size["l_load"], gates, stripes)
-        n_cursor = max(n_cursor, end)
+    # place loads and pull-down legs, one finger each a row (L R D T over T D R L)
+    load = snap(size["w_load"] / 2)
+    assert load <= MAX_FINGER, load
+    groups = ((["left", "right"], ["left", "vss", "right"]), (["left", "right"], [drive, "vss", "turn"]))
+    flipped = [(gates[::-1], stripes[::-1]) for gates, stripes in groups[::-1]]
+    n_cursor = 2.0
+    columns = [lower.take(2.0) for _ in range(2)]
+    x_device = columns[-1] + 0.6
+    ends = []
+    for k, (y_row, row) in enumerate(((y_n1, groups), (y_n2, flipped))):
+        end, _ = place(cell, lower, 0.0, y_row, "n", load, size["l_load"], row[0][0], row[0][1], at=x_device,
+                       pad_column=columns[k])
+        ends.append(end)
+    columns = [lower.take(max(ends)) for _ in range(2)]
+    x_device = columns[-1] + 0.6
+    for k, (y_row, row) in enumerate(((y_n1, groups), (y_n2, flipped))):
+        n_cursor = max(n_cursor, place(cell, lower, 0.0, y_row, "n", load, size["l_load"], row[1][0], row[1][1],
+                                       at=x_device, pad_column=columns[k])[0])
 
-    # place input pair, tail and PMOS mirror
-    gates, stripes = pair_row(top, fingers, True)
-    p2_cursor, _ = place(cell, upper, 0.0, y_p2, "p", finger, size["l_in"], gates, stripes, flip=True)
-    pair, stripes = pair_row(top, fingers, False)
-    p_cursor = 0.0
-    mirror = ["avdd", "turn", "avdd", drive, "avdd", drive, "avdd", "turn", "avdd"]
-    for gates, stripes, wf, l in ((pair, stripes, finger, size["l_in"]),
-                                  (["pbias"] * 2, ["tail", "avdd", "tail"], snap(size["w_tail"] / 2), size["l_tail"]),
-                                  (["turn"] * 8, mirror, snap(size["w_mirror"] / 4), size["l_mirror"])):
-        p_cursor, _ = place(cell, upper, p_cursor, y_p, "p", wf, l, gates, stripes, flip=True)
+    # draw the level shift below the loads, in the substrate beside their taps
+    shift_resistor(cell, lower, 2.0, y_n2 - 4.5, size["w_shift"], size["l_shift"], "mirror", "turn")
+
+    # place input pair rows ABBA over BAAB, aligned
+    fingers, finger = pair_fingers(size["w_in"], 2)
+    columns = [upper.take(0.0) for _ in range(2)]
+    x_pair = columns[-1] + 0.6
+    ends = []
+    for k, (y_row, swapped) in enumerate(((y_p, False), (y_p2, True))):
+        gates, stripes = pair_row(top, fingers, swapped)
+        end, _ = place(cell, upper, 0.0, y_row, "p", finger, size["l_in"], gates, stripes, flip=True, at=x_pair,
+                       pad_column=columns[k])
+        ends.append(end)
+
+    # place tail and mirror (D U U D) beside the pair, the matched cascodes on the second row
+    mirror_fingers, mirror_finger = pair_fingers(size["w_mirror"], 1)
+    mirror = ["mirror_d"] + ["avdd", "mirror_u", "avdd", "mirror_d"] * (mirror_fingers // 2)
+    p_cursor = ends[0]
+    for gates, stripes, wf, l in ((["pbias"], ["tail", "avdd"], size["w_tail"], size["l_tail"]),
+                                  (["mirror"] * (len(mirror) - 1), mirror, mirror_finger, size["l_mirror"])):
+        p_cursor, _ = place(cell, upper, p_cursor, y_p, "p", snap(wf), l, gates, stripes, flip=True)
+    p2_cursor = ends[1]
+    for source_net, drain_net in (("mirror_d", "mirror"), ("mirror_u", drive)):
+        stripes, wf = series_row([source_net, drain_net], size["w_cas"])
+        p2_cursor, _ = place(cell, upper, p2_cursor, y_p2, "p", wf, size["l_cas"], ["turn"] * (len(stripes) - 1),
+                             stripes, flip=True)
     return {"lower": [n_cursor, n_cursor], "upper": [p_cursor, p2_cursor], "right": max(n_cursor, p_cursor, p2_cursor)}
+
+
+def shift_resistor(cell, side, cursor, y_top, width, length, first, last):
+    """res_high_po in vertical series segments, both ends at the top, each end on a riser of its own."""
+    piece = length / SHIFT_SEGMENTS
+    assert SHIFT_SEGMENTS % 2 == 0 and abs(snap(piece) - piece) < 1e-9, piece
+    head, pitch = 2.08, width + 0.48
+    poly = piece + 2 * head
+    y_bottom = y_top - poly
+    left = side.take(cursor)
+    x0 = left + 0.6
+    xs = [x0 + k * pitch for k in range(SHIFT_SEGMENTS)]
+    right = side.take(xs[-1] + width + 0.6)
+
+    # draw segments under shared implants
+    rect(cell, "rpm", x0 - 0.2, y_bottom - 0.2, xs[-1] + width + 0.2, y_top + 0.2)
+    rect(cell, "psdm", x0 - 0.11, y_bottom - 0.11, xs[-1] + width + 0.11, y_top + 0.11)
+    rect(cell, "npc", x0 - 0.095, y_bottom - 0.095, xs[-1] + width + 0.095, y_top + 0.095)
+    heads = []
+    for x in xs:
+        rect(cell, "poly", x, y_bottom, x + width, y_top)
+        rect(cell, "polyres", x, y_bottom + head, x + width, y_top - head)
+        pair = []
+        for low, high in ((y_bottom, y_bottom + head), (y_top - head, y_top)):
+            rect(cell, "licon", x + 0.08, max(low, y_bottom + 0.08), x + width - 0.08, min(high, y_top - 0.08))
+            rect(cell, "li", x, low - (0 if low == y_bottom else 0.08), x + width, high + (0.08 if low == y_bottom else 0))
+            cuts(cell, "mcon", x + 0.09, low + 0.09, x + width - 0.09, high - 0.09, 0.17, 0.19)
+            pair.append(rect(cell, "met1", x + 0.05, low + 0.03, x + width - 0.05, high - 0.03))
+        heads.append(pair)
+
+    # join neighbours alternately at the bottom and the top
+    for k in range(SHIFT_SEGMENTS - 1):
+        a, b = heads[k][k % 2], heads[k + 1][k % 2]
+        rect(cell, "met1", a.left, a.bottom, b.right, a.top)
+
+    # take both ends up to pads on their own riser columns
+    for net, end, slot in ((first, heads[0][1], left), (last, heads[-1][1], right)):
+        rect(cell, "met1", end.left, end.top, end.right, y_top + 0.9)
+        rect(cell, "met1", min(slot - 0.3, end.left), y_top + 0.3, max(slot + 0.3, end.right), y_top + 0.9)
+        stack(cell, "met1", "met3", slot - 0.3, y_top + 0.3, slot + 0.3, y_top + 0.9)
+        side.risers.append((net, slot, y_top + 0.3, y_top + 0.9, False))
 
 
 # widest finger with every diffusion within the latch-up distance of its one tap row
@@ -477,7 +549,7 @@ def branch(layout, bit, levels):
     # assign channel tracks between the rows
     nets = ["vss", "avdd", "vref_sink", top, "left", "right", "tail", "turn", drive, "pbias", en_b, "cal_sel",
             "cal_sel_b", "hold_vh", select_out, select_cal, "nor_out_mid", "nor_cal_mid", gate_out, gate_cal,
-            "nsink", "vcn", "vcp", "mirror", "mir_l", "mir_r", "sink_l1", "sink_l2", "sink_r1", "sink_r2"]
+            "nsink", "vcn", "vcp", "mirror", "mirror_d", "mirror_u", "mir_l", "mir_r", "sink_l1", "sink_l2", "sink_r1", "sink_r2"]
     channel = 20.0
     tracks = {net: channel + k * TRACK for k, net in enumerate(nets)}
     y_p = channel + len(nets) * TRACK + 18.0
@@ -522,8 +594,9 @@ def branch(layout, bit, levels):
 
     # place the pass pair below the channel, gate straps up to it
     x_pass = max(n_right, p_right) + 12.0
-    fingers = max(1, 2 ** (bit - 3))
-    devices, pocket = pass_pair(cell, x_pass, 8.0, 2 ** (bit + 1) / fingers, fingers,
+    width = 2 ** (bit + 1)
+    fingers = max(1, int(-(-width // PASS_FINGER)))
+    devices, pocket = pass_pair(cell, x_pass, 8.0, width / fingers, fingers,
                                 [f"pass_{gate_out}", f"pass_{gate_cal}"], ["isink", "cal"], source)
     for name, device, net in (("gate_out", devices[0], gate_out), ("gate_cal", devices[1], gate_cal)):
         gx, gy = list(device["gates"].values())[0]
@@ -575,8 +648,11 @@ def branch(layout, bit, levels):
     for k, net in enumerate((gate_out, gate_cal)):
         x0 = x_mim + k * (side + 2.0)
         mim_pad(cell, x0, y_mim, side)
+        # jog back under the pad in met4 where the riser's slot lies beyond it
         tx = upper.take(x0 + side - 4.0)
-        rect(cell, "met4", tx - 0.5, y_mim - 2.5, tx + 0.5, y_mim + 0.2)
+        land = min(tx, x0 + side - 1.0)
+        rect(cell, "met4", land - 0.5, y_mim - 2.5, land + 0.5, y_mim + 0.2)
+        rect(cell, "met4", land - 0.5, y_mim - 2.5, tx + 0.5, y_mim - 1.5)
         stack(cell, "met3", "met4", tx - 0.5, y_mim - 2.5, tx + 0.5, y_mim - 1.5)
         upper.risers.append((net, tx, y_mim - 2.5, y_mim - 1.5, False))
 
