@@ -31,7 +31,7 @@ OTAs' inputs, so the input pairs cannot kick the reference strings at a pulse ed
                 -> supply_ok -> control reset
 ```
 
-The sink array is drawn (`layout/sink_array.py`, 2219 x 279 um) and every bench that holds it simulates its
+The sink array is drawn (`layout/sink_array.py`, 1986 x 281 um) and every bench that holds it simulates its
 extracted netlist. The other blocks are schematics.
 
 ![Drawn sink array](doc/layout_sink_array.png)
