@@ -26,17 +26,17 @@ XMdown out left vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} ad={0
 * pull-up path, right load turned over by a cascoded PMOS mirror
 XMturn turn right vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_load} l={l_load} ad={0.5*w_load} as={0.5*w_load} pd={2*(w_load+0.5)} ps={2*(w_load+0.5)}
 
-* level shift for the cascode gates, about 150 kOhm at 4 uA
+* level shift for the cascode gates, about 170 kOhm at 4 uA in the kit's 0.35 um model
 * The cascodes hold both mirror devices at one drain voltage. The shift also sets
 * turn near 1.3 V, close to the left load and the output, so turn and the
 * pull-down leg see their loads' drain voltage too.
 * Drawn as six series segments, one line each, so that LVS pairs them with the layout.
-XRshift1 mirror shift1 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
-XRshift2 shift1 shift2 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
-XRshift3 shift2 shift3 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
-XRshift4 shift3 shift4 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
-XRshift5 shift4 shift5 vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
-XRshift6 shift5 turn vss sky130_fd_pr__res_high_po w=0.35 l={l_shift/6}
+XRshift1 mirror shift1 vss sky130_fd_pr__res_high_po_0p35 l={l_shift/6}
+XRshift2 shift1 shift2 vss sky130_fd_pr__res_high_po_0p35 l={l_shift/6}
+XRshift3 shift2 shift3 vss sky130_fd_pr__res_high_po_0p35 l={l_shift/6}
+XRshift4 shift3 shift4 vss sky130_fd_pr__res_high_po_0p35 l={l_shift/6}
+XRshift5 shift4 shift5 vss sky130_fd_pr__res_high_po_0p35 l={l_shift/6}
+XRshift6 shift5 turn vss sky130_fd_pr__res_high_po_0p35 l={l_shift/6}
 
 * mirror, long for matching
 XMup_d mirror_d mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}

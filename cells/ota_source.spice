@@ -25,8 +25,8 @@ XMturn turn d2 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6 ad=3 as=3 pd=13 ps=13
 * lift, so turn sits near d2 and the output at tt
 XMlift turn cas cas vh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=3 as=3 pd=13 ps=13
 
-* level shift for the cascode gates, about 80 kOhm at 5 uA
-XRshift cas fold vss sky130_fd_pr__res_high_po w=0.35 l=80
+* level shift for the cascode gates, about 90 kOhm at 5 uA in the kit's 0.35 um model
+XRshift cas fold vss sky130_fd_pr__res_high_po_0p35 l=80
 
 * NMOS mirror with cascodes, so both mirror devices see one drain voltage
 XMfold fold_d fold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=9 ad=1.5 as=1.5 pd=7 ps=7
