@@ -45,18 +45,23 @@ signoff: setup rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/sink_array.toml
 
-# Shortest bench of each block at the corner crossings, outside CI; the log is kept in build/
+# Shortest bench of each block at the corner crossings, outside CI, JOBS at a time (4 by default);
+# the log is kept in build/
 CROSSINGS := crossings/initbalancedac_crossings.toml
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_passive_low ff_passive_high
 CROSSING_BENCHES := sink_step source_step shifter_check cal_sensor_check supply_monitor_check reference_check
 
-crossings: setup rtl
-	@mkdir -p build
-	@date -u +"crossings run on %Y-%m-%d %H:%M UTC" > build/crossings.log
+crossings: setup rtl layout
+	@mkdir -p build/crossings
+	@date -u +"crossings run on %Y-%m-%d %H:%M UTC at commit $$(git rev-parse --short HEAD)" > build/crossings.log
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done \
+	  | xargs -P $(or $(JOBS),4) -n 2 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 at $$1 failed" >> build/crossings/$$0.$$1.log'
 	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner" | tee -a build/crossings.log; \
-	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 > build/crossing.out 2>&1 || status=1; \
-	  cat build/crossing.out >> build/crossings.log; grep -E "^row|rror" build/crossing.out || true; \
+	  cat build/crossings/$$bench.$$corner.log >> build/crossings.log; \
+	  grep -E "^row|rror|failed" build/crossings/$$bench.$$corner.log || true; \
+	  ! grep -q "failed$$" build/crossings/$$bench.$$corner.log || status=1; \
 	done; done; exit $$status
 
 # Twenty fixed-seed mismatch samples of the array and reference benches at tt, outside CI
