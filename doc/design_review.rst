@@ -276,3 +276,98 @@ and one branch was simulated alone with the kit's mismatch. The table gives the 
      - A newcomer waits 10 to 40 minutes
      - ``make system`` runs the typical corner alone.
      - The README's quick start.
+
+Fourth review
+-------------
+
+The landing that closed every row was run again from a clean clone and read by four readers, each hunting one kind
+of fault. The cases below are the ones in the analog core and its drawn array. The table gives the fix as built and
+what covers it. Figures named "schematic" come from ``signoff sim`` runs on the schematic of the sink array, the
+others from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R4-1
+     - The symmetrical OTA of bits 0 to 4 ran its output mirror 0.8 V away from its reference device, so those
+       bits delivered +0.35 to +0.54% above their weight on the sink and +0.74 to +0.82% on the source, and the DNL
+       dipped at every multiple of 32.
+     - Eats DNL and mid-code margin
+     - The mirror is cascoded on both arrays. On the sink two PMOS cascodes (w=12, l=1) take their gates from a
+       res_high_po level shift below the mirror gate, which also sets the turn device's drain near its loads'
+       level. The source OTA has the mirror image and a PMOS lift that places its turn device. At tt every branch
+       is within 0.04% of its weight on both arrays (sink +0.015 to +0.028% on the schematic, source -0.013 to
+       +0.036%, commit a8069d3). Outside tt the source's bits 0 to 4 read -0.13 to -0.17% at ss_cold and +0.07 to
+       +0.18% at ff_hot, because its turn device's drain is placed from vss while its reference sits below VH;
+       the sink stays within 0.062%.
+     - ``sink_dc`` and ``source_dc`` print ``branch_error0_pct`` to ``branch_error7_pct`` and ``inl_max_lsb``;
+       rows ``sink_branch_error`` and ``source_branch_error`` at 0.1% at tt.
+   * - R4-2
+     - Only the marked straps of the drawn array are resistors in the extracted netlist; the bottom tracks and
+       spines between each sense resistor and its strap (0.09 to 0.45 Ohm at the MSB's scale) are not.
+     - Extracted DNL omits a known error
+     - Not built. With every current-carrying track of today's geometry under a marker, a 90 to 250 um met3 spine
+       adds 0.3 to 6 Ohm at the MSB against its 0.15 Ohm. The path needs a new return layout: each parallel unit
+       returning to the star point through its own marked strap of one resistance (at most 2.4 Ohm, about 51
+       squares of met3), the series bits 2, 1 and 0 through 2, 4 and 8 times that, about 31 tracks in met3 and
+       met4.
+     - ``signoff/pending`` row ``review:R4-2``. The strap test of R4-18 judges the new tracks unchanged once they
+       are marked.
+   * - R4-3
+     - The array had one vss port, and the reference string returned to vss elsewhere, so 0.1 Ohm of shared
+       return moved vref_sink by 0.26 mV at full scale.
+     - Fails at a design review
+     - The array's star bar is its ``vss_sense`` port, and a marked met3 tie (0.18 Ohm) carries the array's
+       current on to ``vss``. The reference subcircuit has a ``vss_sense`` port for its fixed string and its
+       decoupling, and the top level ties the two. With 0.2 Ohm in the array's vss lead, ``sink_dc`` at tt moved
+       full scale by -0.0008% and the end-point INL by at most 0.0005 LSB (extracted, commit f190560).
+     - ``sink_dc`` parameter ``r_vss_lead``; ``inl_max_lsb`` in ``sink_dc`` and ``source_dc``.
+   * - R4-4
+     - Loop gain was shown with the output near 1.23 V only.
+     - Stability unshown at the range ends
+     - ``sink_loop_range`` and ``source_loop_range`` hold the output 0.8 V and 4.5 V from its own rail through an
+       inductor to a bench level, so the loops still see the electrode model, and break the eight output loops
+       as ``sink_loop`` and ``source_loop`` do. To keep them cheap they hold one array and the reference alone
+       (the calibration loops do not move with the output level), which took one run from about 150 s to 100 s
+       on the sink and from 200 s to 80 s on the source at ss_cold with the same margins within 0.001 deg, and
+       they run at ss_cold and ff_hot. Before the OTA rework the least margins were 54.0 deg (sink, ss_cold,
+       4.5 V) and 54.6 deg (source, ss_cold, VH - 4.5 V).
+     - Rows ``sink_loop_range_stability`` and ``source_loop_range_stability`` at 45 deg, both ends, ss_cold and
+       ff_hot.
+   * - R4-6
+     - ``vref_follower`` had 42.8 deg of phase margin at ff_hot and ``vref_buffer`` 47.4 deg, and no row showed
+       either.
+     - Breaks a requirement
+     - Each amplifier's feedback gate is reached through a met1 strap, and ``reference_loop`` breaks both loops
+       there with both arrays at code 255. The output stages were the slow pole: the buffer's now carries 80 uA
+       instead of 50 uA and the follower's 80 uA instead of 40 uA. The buffer has 57.0 to 64.8 deg and the
+       follower 58.1 to 64.5 deg over the three corners (commit 92c3e88). Injecting into each loop alone at tt
+       gave the same buffer margin and 0.28 deg more for the follower than injecting into both at once.
+     - Rows ``vref_buffer_stability`` at 45 deg and ``vref_follower_stability`` at 55 deg.
+   * - R4-8
+     - The trim string's 50 Ohm steps were res_high_po l = 0.48 um, below the kit's 0.50 um.
+     - Cannot be drawn
+     - The generator writes l = 0.50 um (50.6 Ohm a step in the kit's model at 37 C, 58% of it head resistance).
+       The cell says that the heads carry most of each step, and that the kit models them without a temperature
+       coefficient.
+     - ``tests/test_generated.py``; ``reference_check`` rows ``half_step_current`` and ``reference_ratio``.
+   * - R4-12
+     - The crossings record predated both OTA reworks, and three step cases missed or tailed at the crossings.
+     - Row missed at a crossing; record stale
+     - ``make crossings`` runs in parallel and names its commit in its log; ``doc/crossings.md`` holds the rerun.
+     - See ``doc/crossings.md`` and the rows and pending entries it names.
+   * - R4-18
+     - The layout fault was caught by the layout script checking the coordinates that it had been given.
+     - Fault caught for the wrong reason
+     - ``tests/test_layout.py`` draws the array, runs ``signoff extract`` and reads the metal resistors' w and l
+       from the extracted netlist, solves each branch's metal resistance from ``top<k>`` to ``vss_sense``, and
+       holds R x 2^k within 20% of the median and the MSB within 0.15 Ohm (18.05 Ohm x 2^k and 0.141 Ohm today).
+       The planted fault narrows the MSB strap in the layout and the schematic alike, because a strap drawn
+       differently from its schematic line already stops the extraction.
+     - ``sink_array`` fault ``msb_strap_narrow_layout``, caught as OVER.
