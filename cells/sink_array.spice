@@ -21,10 +21,13 @@ Xdummy_last vss sink_dummy
 * Bits 5 to 7 use the folded-cascode OTA for offset. Its internal poles sit nearer
 * the crossover than the symmetrical OTA's, so their pads are about 40% larger in
 * area, which brings their loops down to about 1.9 MHz (45 deg of margin before).
+* Bit 7's pad matches bit 5's. Its mirror clamp sits a fixed level above vss while
+* the mirror follows avdd, so at avdd 3.6 V the mirror winds 0.37 V away during the
+* slew, and the slower gate keeps the overshoot that follows within 5%.
 Xota7 avdd vss vref_sink top7 drive7 pbias ota_sink_folded
 Xbranch7 avdd vss en_b7 cal_sel cal_sel_b hold_vh drive7
 + gate_out7 pass_gate_out7 gate_cal7 pass_gate_cal7 isink cal top7 bottom7 vss_sense
-+ sink_branch w_pass=256 pad=35.90 top_w=10 top_l=8 bottom_w=6 bottom_l=18
++ sink_branch w_pass=256 pad=39.10 top_w=10 top_l=8 bottom_w=6 bottom_l=18
 * sense resistor, 20 kOhm / 128, 16 units in parallel
 Xunit7_0 top7 bottom7 vss sink_unit
 Xunit7_1 top7 bottom7 vss sink_unit

@@ -14,6 +14,9 @@
 * its pad, so those loops share one bandwidth. Bits 5 to 7 carry the folded-cascode OTA,
 * whose inner poles sit nearer the crossover, so their pads are 25% wider a side and
 * their loops cross lower (44 deg of margin at tt before, 60 deg after).
+* Bit 7's pads are widened further to 35 um. With ss devices and low capacitors its
+* gate slewed fast enough that the wound-up mirror of its OTA carried it 9% past
+* the final current before the loop took over.
 
 * shared wiring
 Cwire_isrc isrc vss 0.5p
@@ -214,8 +217,8 @@ XMco7 go7 en7 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMcoc7 go7 cal_sel_b vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMcc7 gc7 en7 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMccc7 gc7 cal_sel vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XCpo7 go7 vh sky130_fd_pr__cap_mim_m3_1 w=31.25 l=31.25
-XCpc7 gc7 vh sky130_fd_pr__cap_mim_m3_1 w=31.25 l=31.25
+XCpo7 go7 vh sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCpc7 gc7 vh sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 Rgo7 go7 po7 sky130_fd_pr__res_generic_m1 w=1 l=1
 Rgc7 gc7 pc7 sky130_fd_pr__res_generic_m1 w=1 l=1
 XMpo7 isrc po7 src7 vh sky130_fd_pr__pfet_g5v0d10v5 w=256 l=0.5 ad=128 as=128 pd=513 ps=513

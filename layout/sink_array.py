@@ -287,7 +287,7 @@ def mim_pad(cell, x, y, side):
 
 
 # MIM pad side per bit, as in the schematic
-PAD_SIDE = {7: 35.90, 6: 38.05, 5: 39.10, 4: 37.47, 3: 37.71, 2: 37.83, 1: 37.89, 0: 37.92}
+PAD_SIDE = {7: 39.10, 6: 38.05, 5: 39.10, 4: 37.47, 3: 37.71, 2: 37.83, 1: 37.89, 0: 37.92}
 
 # sense rows, bit of every unit left to right; each row is mirrored about its centre unit
 HALF_ROWS = ([7, 6, 7, 0, 7, 5, 7], [6, 0, 4, 2, 1, 0, 6], [7, 6, 7, 0, 7, 5, 7])

@@ -1,0 +1,23 @@
+# Sink overshoot at code 128 with avdd 3.6 V
+
+## What failed
+The own row `sink_overshoot` holds the sink current's peak within 5% of its final value. At the crossing ss_cold_high (ss devices, -20 C, resistors and capacitors high, avdd 3.6 V) code 128 overshot 6.53% on the extracted array (`signoff sim crossings/initbalancedac_crossings.toml sink_step --corner ss_cold_high --samples 0 -j 1`). At ss_cold, which differs only in avdd 3.0 V, the same code gave 0.26%.
+
+## Cause
+Bit 7's OTA, gate and sense node were followed through the on edge in a scratch copy of the extracted ss_cold_high deck, code 128. While the gate slews up, the sense node sits below vref_sink, so the inn device takes the whole tail. The left cascode then asks the PMOS mirror for the whole fold sink current, and the mirror gate falls until the mirror clamp catches it. The clamp is an NMOS follower from vcn, so its level is fixed above vss, while the mirror's own level is avdd less a gate-source voltage. At avdd 3.6 V the mirror gate sits at 1.63 V in operation and falls to 1.26 V during the slew. Once the sense node reaches vref_sink, the mirror gate needs about 150 ns to climb back, and the gate runs 21 mV past its final 1.248 V. At avdd 3.0 V the mirror's level lies near the clamp's, so it barely winds.
+
+## What was tried
+| Attempt | Run | Code 1 / 128 / 255 |
+|---|---|---|
+| none | sink_step, extracted, ss_cold_high | 1.81 / 6.53 / 2.53% |
+| bit 7 pads 39.10 um a side, as bit 5 | sink_step, extracted, ss_cold_high | 1.81 / 3.30 / 1.24% |
+
+A clamp that follows avdd would remove the windup at its root, but it changes the OTA and its layout, and the pad change was enough.
+
+## Fix
+Bit 7's output and calibration pads grow from 35.90 to 39.10 um a side, in the schematic and in the layout script (`PAD_SIDE`). The gate slews more slowly into the same recovery. The planted strap fault's patch carries the new pad value in its context lines. `signoff run signoff/sink_array.toml` ends SIGNOFF PASS, with the array's area unchanged at 558920 um2.
+
+## The same clamp at avdd 3.0 V, ff_hot_low
+The mirror clamp's fixed level also explains the slow settling at the crossing ff_hot_low (ff devices, 85 C, resistors and capacitors low, avdd 3.0 V). There the mirror gate's own level, 1.19 V, lies at the clamp's, which conducts in operation (vcn at 1.99 V). It then feeds the left cascode in place of the mirror, so the OTA's output current is starved and bit 7 regulates with an offset. In a scratch copy of the extracted deck at code 255, bit 7's sense node crept up to only 0.1435 V against a vref_sink of 0.1756 V at 1.2 us after the edge and was still rising. With the clamp removed from bit 7 alone, the sense node reached vref_sink, and the final current rose from 2.173 to 2.385 mA. Bits 5 and 6 carry the same clamp, which accounts for most of the remaining shortfall against 2.55 mA. The settling that `sink_step` reports at this crossing (1.05 us at code 255 with the new pad) is therefore measured against a final current that is about 15% low.
+
+This is not mended. A clamp level that follows avdd is needed, and it changes the OTA and its layout. `sink_dc` was not run at ff_hot_low, so the full-scale row there is not measured.
