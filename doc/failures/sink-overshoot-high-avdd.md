@@ -17,7 +17,22 @@ A clamp that follows avdd would remove the windup at its root, but it changes th
 ## Fix
 Bit 7's output and calibration pads grow from 35.90 to 39.10 um a side, in the schematic and in the layout script (`PAD_SIDE`). The gate slews more slowly into the same recovery. The planted strap fault's patch carries the new pad value in its context lines. `signoff run signoff/sink_array.toml` ends SIGNOFF PASS, with the array's area unchanged at 558920 um2.
 
+## Figures after the fix
+Every run is `signoff sim` on the extracted array with `--samples 0 -j 1`; the crossings come from `crossings/initbalancedac_crossings.toml` and the sign-off corners from `signoff/initbalancedac.toml`, both through copies under `build/`.
+
+| Corner | Overshoot, codes 1/128/255 | Settling on, codes 1/128/255 |
+|---|---|---|
+| ss_cold_high | 1.81/3.30/1.24% | 0.54/0.50/0.49 us |
+| tt | 2.04/1.62/0.14% | 0.48/0.51/0.50 us |
+| ss_cold | 2.49/0.35/0.02% | 0.63/0.72/0.71 us |
+| ff_hot | 2.34/1.40/0.16% | 0.41/0.42/0.41 us |
+| ff_hot_low | 2.37/0.01/0.02% | 0.43/1.05/1.05 us |
+
+Settling off stays at 3 to 4 ns. `sink_loop` gave a least margin of 56.6, 57.6 and 56.3 deg at tt, ss_cold and ff_hot. Bit 7 has 61.0, 61.3 and 62.2 deg at a crossover of 1.58, 1.71 and 1.45 MHz. `sink_loop_range` at ss_cold with `--at swing=4.5` gave 56.1 deg (bit 7 59.6 deg).
+
+At tt and code 255 the sink reached half of its final current 355 ns after the code edge, and the source 404 ns (`sink_step` and `source_step` with `--at code=255`, read from their wave files). The `system` bench, which holds that difference within 100 ns, was not run.
+
 ## The same clamp at avdd 3.0 V, ff_hot_low
-The mirror clamp's fixed level also explains the slow settling at the crossing ff_hot_low (ff devices, 85 C, resistors and capacitors low, avdd 3.0 V). There the mirror gate's own level, 1.19 V, lies at the clamp's, which conducts in operation (vcn at 1.99 V). It then feeds the left cascode in place of the mirror, so the OTA's output current is starved and bit 7 regulates with an offset. In a scratch copy of the extracted deck at code 255, bit 7's sense node crept up to only 0.1435 V against a vref_sink of 0.1756 V at 1.2 us after the edge and was still rising. With the clamp removed from bit 7 alone, the sense node reached vref_sink, and the final current rose from 2.173 to 2.385 mA. Bits 5 and 6 carry the same clamp, which accounts for most of the remaining shortfall against 2.55 mA. The settling that `sink_step` reports at this crossing (1.05 us at code 255 with the new pad) is therefore measured against a final current that is about 15% low.
+The mirror clamp's fixed level also explains the slow settling at the crossing ff_hot_low (ff devices, 85 C, resistors and capacitors low, avdd 3.0 V). There the mirror gate's own level, 1.19 V, lies at the clamp's, which conducts in operation (vcn at 1.99 V). It then feeds the left cascode in place of the mirror, so the OTA's output current is starved and bit 7 regulates with an offset. In a scratch copy of the extracted deck at code 255, bit 7's sense node crept up to only 0.1435 V against a vref_sink of 0.1756 V at 1.2 us after the edge and was still rising. With the clamp removed from bit 7 alone, the sense node reached vref_sink, and the final current rose from 2.173 to 2.385 mA. Bits 5 and 6 carry the same clamp, which accounts for most of the remaining shortfall against 2.55 mA. The settling that `sink_step` reports at this crossing (1.05 us at code 255 with the new pad, 0.97 us before) is therefore measured against a final current that is about 15% low.
 
 This is not mended. A clamp level that follows avdd is needed, and it changes the OTA and its layout. `sink_dc` was not run at ff_hot_low, so the full-scale row there is not measured.
