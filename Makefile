@@ -44,6 +44,7 @@ system: setup rtl layout
 signoff: setup rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/sink_array.toml
+	signoff run signoff/crossings.toml
 
 # Shortest bench of each block at the corner crossings, outside CI, JOBS at a time (4 by default);
 # the log is kept in build/
