@@ -1,10 +1,10 @@
-Reference amplifier loops, broken at the buffer's and the follower's feedback gate straps
+Reference amplifier loops, broken at the buffer's output strap and the follower's feedback gate strap
 .include loop_setup.inc
 
-* Voltage and current injection at each feedback strap (double injection), with both
+* Voltage and current injection at each strap (double injection), with both
 * arrays at code 255 into their outputs. The voltage source shorts the strap.
-Vinject_buffer xreference.xbuffer.feedback vref_sink dc 0 ac 0
-Iinject_buffer 0 vref_sink dc 0 ac 0
+Vinject_buffer vref_sink xreference.xbuffer.output dc 0 ac 0
+Iinject_buffer 0 xreference.xbuffer.output dc 0 ac 0
 Vinject_follower xreference.xfollower.feedback vref_source dc 0 ac 0
 Iinject_follower 0 vref_source dc 0 ac 0
 
@@ -12,13 +12,18 @@ Iinject_follower 0 vref_source dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* Save only what the gains need, because every ac analysis otherwise keeps every node
+* of the extracted array, and eight runs at once ran out of memory.
+save v(vref_sink) v(xreference.xbuffer.output) v(vref_source) v(xreference.xfollower.feedback)
+save i(vinject_buffer) i(vinject_follower)
+
 * Deselect the transient operating point, so a start that gmin and source stepping
 * cannot solve fails the run instead of returning an unsettled state.
 optran 0 1 1 0 10u 0
 
 * Inject into both loops at once, so two ac analyses serve both. The loops share only
-* ideal supplies and the bias nodes. At tt each margin came within 0.3 deg of injecting
-* into its loop alone.
+* ideal supplies and the bias nodes. With the buffer broken at its feedback gate, each
+* margin at tt came within 0.3 deg of injecting into its loop alone.
 
 * keep the voltage-injection gains across the second analysis
 setplot const
@@ -31,7 +36,7 @@ let follower_imag = vector(1)
 alter vinject_buffer ac = 1
 alter vinject_follower ac = 1
 ac dec 20 1k 1g
-let buffer_voltage = -v(vref_sink)/v(xreference.xbuffer.feedback)
+let buffer_voltage = -v(xreference.xbuffer.output)/v(vref_sink)
 let follower_voltage = -v(vref_source)/v(xreference.xfollower.feedback)
 let const.buffer_real = real(buffer_voltage)
 let const.buffer_imag = imag(buffer_voltage)

@@ -40,6 +40,19 @@ Iinject_cal7 0 xsink.gate_cal7 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* Save only what the gains need, because every ac analysis otherwise keeps every node
+* of the extracted array, and eight runs at once ran out of memory.
+save v(dvdd) v(isink) v(xsink.gate_out0) v(xsink.pass_gate_out0) i(vinject_out0) v(xsink.gate_out1)
+save v(xsink.pass_gate_out1) i(vinject_out1) v(xsink.gate_out2) v(xsink.pass_gate_out2) i(vinject_out2)
+save v(xsink.gate_out3) v(xsink.pass_gate_out3) i(vinject_out3) v(xsink.gate_out4) v(xsink.pass_gate_out4)
+save i(vinject_out4) v(xsink.gate_out5) v(xsink.pass_gate_out5) i(vinject_out5) v(xsink.gate_out6)
+save v(xsink.pass_gate_out6) i(vinject_out6) v(xsink.gate_out7) v(xsink.pass_gate_out7) i(vinject_out7)
+save v(xsink.gate_cal0) v(xsink.pass_gate_cal0) i(vinject_cal0) v(xsink.gate_cal1) v(xsink.pass_gate_cal1)
+save i(vinject_cal1) v(xsink.gate_cal2) v(xsink.pass_gate_cal2) i(vinject_cal2) v(xsink.gate_cal3)
+save v(xsink.pass_gate_cal3) i(vinject_cal3) v(xsink.gate_cal4) v(xsink.pass_gate_cal4) i(vinject_cal4)
+save v(xsink.gate_cal5) v(xsink.pass_gate_cal5) i(vinject_cal5) v(xsink.gate_cal6) v(xsink.pass_gate_cal6)
+save i(vinject_cal6) v(xsink.gate_cal7) v(xsink.pass_gate_cal7) i(vinject_cal7)
+
 * Deselect the transient operating point, so a start that gmin and source stepping
 * cannot solve fails the run instead of returning an unsettled state. Each ac analysis
 * solves its operating point from the start again, and every one of them needs gmin

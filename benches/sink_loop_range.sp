@@ -35,6 +35,14 @@ Iinject_out7 0 xsink.gate_out7 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* Save only what the gains need, because every ac analysis otherwise keeps every node
+* of the extracted array, and eight runs at once ran out of memory.
+save v(isink) v(xsink.gate_out0) v(xsink.pass_gate_out0) i(vinject_out0) v(xsink.gate_out1)
+save v(xsink.pass_gate_out1) i(vinject_out1) v(xsink.gate_out2) v(xsink.pass_gate_out2) i(vinject_out2)
+save v(xsink.gate_out3) v(xsink.pass_gate_out3) i(vinject_out3) v(xsink.gate_out4) v(xsink.pass_gate_out4)
+save i(vinject_out4) v(xsink.gate_out5) v(xsink.pass_gate_out5) i(vinject_out5) v(xsink.gate_out6)
+save v(xsink.pass_gate_out6) i(vinject_out6) v(xsink.gate_out7) v(xsink.pass_gate_out7) i(vinject_out7)
+
 * Deselect the transient operating point, so an unsolved start fails the run
 optran 0 1 1 0 10u 0
 

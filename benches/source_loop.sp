@@ -40,6 +40,18 @@ Iinject_cal7 0 xsource.gc7 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* Save only what the gains need, because every ac analysis otherwise keeps every node
+* of the extracted array, and eight runs at once ran out of memory.
+save v(dvdd) v(isrc) v(xsource.go0) v(xsource.po0) i(vinject_out0) v(xsource.go1) v(xsource.po1)
+save i(vinject_out1) v(xsource.go2) v(xsource.po2) i(vinject_out2) v(xsource.go3) v(xsource.po3)
+save i(vinject_out3) v(xsource.go4) v(xsource.po4) i(vinject_out4) v(xsource.go5) v(xsource.po5)
+save i(vinject_out5) v(xsource.go6) v(xsource.po6) i(vinject_out6) v(xsource.go7) v(xsource.po7)
+save i(vinject_out7) v(xsource.gc0) v(xsource.pc0) i(vinject_cal0) v(xsource.gc1) v(xsource.pc1)
+save i(vinject_cal1) v(xsource.gc2) v(xsource.pc2) i(vinject_cal2) v(xsource.gc3) v(xsource.pc3)
+save i(vinject_cal3) v(xsource.gc4) v(xsource.pc4) i(vinject_cal4) v(xsource.gc5) v(xsource.pc5)
+save i(vinject_cal5) v(xsource.gc6) v(xsource.pc6) i(vinject_cal6) v(xsource.gc7) v(xsource.pc7)
+save i(vinject_cal7)
+
 * Deselect the transient operating point, so a start that gmin and source stepping
 * cannot solve fails the run instead of returning an unsettled state. Each ac analysis
 * solves its operating point from the start again, and every one of them needs gmin

@@ -38,6 +38,13 @@ Iinject_out7 0 xsource.go7 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* Save only what the gains need, because every ac analysis otherwise keeps every node
+* of the extracted array, and eight runs at once ran out of memory.
+save v(isrc) v(xsource.go0) v(xsource.po0) i(vinject_out0) v(xsource.go1) v(xsource.po1) i(vinject_out1)
+save v(xsource.go2) v(xsource.po2) i(vinject_out2) v(xsource.go3) v(xsource.po3) i(vinject_out3)
+save v(xsource.go4) v(xsource.po4) i(vinject_out4) v(xsource.go5) v(xsource.po5) i(vinject_out5)
+save v(xsource.go6) v(xsource.po6) i(vinject_out6) v(xsource.go7) v(xsource.po7) i(vinject_out7)
+
 * Deselect the transient operating point, so an unsolved start fails the run
 optran 0 1 1 0 10u 0
 

@@ -344,11 +344,11 @@ others from its extracted layout.
      - ``vref_follower`` had 42.8 deg of phase margin at ff_hot and ``vref_buffer`` 47.4 deg, and no row showed
        either.
      - Breaks a requirement
-     - Each amplifier's feedback gate is reached through a met1 strap, and ``reference_loop`` breaks both loops
-       there with both arrays at code 255. The output stages were the slow pole: the buffer's now carries 80 uA
-       instead of 50 uA and the follower's 80 uA instead of 40 uA. The buffer has 57.0 to 64.8 deg and the
-       follower 58.1 to 64.5 deg over the three corners (commit 92c3e88). Injecting into each loop alone at tt
-       gave the same buffer margin and 0.28 deg more for the follower than injecting into both at once.
+     - ``reference_loop`` breaks both loops at a met1 strap with both arrays at code 255: the follower at its
+       feedback gate, the buffer at its output, because vref_sink also closes a loop through the sink currents and
+       the sense ground that its string returns to. The output stages were the slow pole: the buffer's now
+       carries 80 uA instead of 50 uA and the follower's 80 uA instead of 40 uA. Before the sense ground the
+       buffer had 57.0 to 64.8 deg and the follower 58.1 to 64.5 deg over the three corners (commit 92c3e88).
      - Rows ``vref_buffer_stability`` at 45 deg and ``vref_follower_stability`` at 55 deg.
    * - R4-8
      - The trim string's 50 Ohm steps were res_high_po l = 0.48 um, below the kit's 0.50 um.
