@@ -31,10 +31,6 @@ Rsrc_on src_on_src src_on 50
 set wr_singlescale
 set wr_vecnames
 save v(avdd) v(dvdd) v(vh) i(vprobe_src) i(vprobe_sink) v(done) v(sink_en7) v(src_en7)
-* Keep ngspice's usual truncation-error factor, which it lowers to 1 once XSPICE
-* devices are present. This bench judges levels and events, not charge, and runs
-* about twice as fast.
-set xtrtol=7
 tran 5n 240u 0 100n
 
 * each dropout restarts the calibration, which had finished before it

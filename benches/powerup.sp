@@ -37,10 +37,6 @@ Rsrc_on high src_on 50
 set wr_singlescale
 set wr_vecnames
 save v(avdd) v(dvdd) v(vh) i(vprobe_src) i(vprobe_sink) v(done)
-* Keep ngspice's usual truncation-error factor, which it lowers to 1 once XSPICE
-* devices are present. This bench judges levels and events, not charge, and runs
-* about twice as fast.
-set xtrtol=7
 tran 5n 236u 0 100n
 
 * no calibration may finish before every supply is valid

@@ -8,11 +8,13 @@ within 1%.
 
 Each array has eight binary-weighted branches held at a fixed 200 mV sense voltage. In each branch an OTA drives a
 g5v0d10v5 pass device until the drop across its res_high_po sense resistor equals the reference, so the drop is the
-same at every code. Bits 0 to 4 use a symmetrical OTA, and bits 5 to 7 a folded cascode whose large input pair and
-long current sinks sit outside the signal path, for low offset. Every branch has one pass device to the output pin
+same at every code. Bits 0 to 4 use a symmetrical OTA with a cascoded output mirror, and bits 5 to 7 a folded
+cascode whose large input pair and long current sinks sit outside the signal path, for low offset. Every branch has one pass device to the output pin
 and one to the calibration node, both on the same sense resistor, so the calibration measures the very resistors,
 OTAs and references that stimulate. A buffer drives the sink OTAs' inputs and a VH-domain follower the source
-OTAs' inputs, so the input pairs cannot kick the reference strings at a pulse edge.
+OTAs' inputs, so the input pairs cannot kick the reference strings at a pulse edge. The sink's reference string
+returns to the sink array's sense ground, the star point of its sense resistors, so the current leaving the array
+through its vss lead does not move vref_sink.
 
 ```
                  dvdd                          avdd                              vh
@@ -24,15 +26,15 @@ OTAs' inputs, so the input pairs cannot kick the reference strings at a pulse ed
  rst_n     ->|           |   (to vh)             | cal          |  8 OTAs      |
  done     <--|           |<-- cmp -- cal_sensor <+<-------------+--------------+
              +-----------+                       +-- Rcal 2.5 kOhm --> vcal (2.5 V)
- iref -> reference -> vref_sink (buffered), pbias -> sink_array
+ iref -> reference -> vref_sink (buffered), pbias -> sink_array -> vss_sense -> reference string
                    -> vref_source (trimmed, followed), nbias -> source_array
  supply_monitor -> hold_avdd, hold_vh -> shifters and gate clamps (every branch off)
                 -> hold_vh -> sink gate clamps in the vh domain
                 -> supply_ok -> control reset
 ```
 
-The sink array is drawn (`layout/sink_array.py`, 1986 x 281 um) and every bench that holds it simulates its
-extracted netlist. The other blocks are schematics.
+The sink array is drawn (`layout/sink_array.py`, 1986 x 281 um, 558 transistors in its extracted netlist) and
+every bench that holds it simulates its extracted netlist. The other blocks are schematics.
 
 ![Drawn sink array](doc/layout_sink_array.png)
 

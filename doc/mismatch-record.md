@@ -2,6 +2,8 @@
 
 The binding and stretch rows under mismatch run five fixed-seed samples in CI. Longer records of twenty samples run outside CI with `make mismatch-record` (add `JOBS=3` to limit the cores). The figures below come from that target, run at tt on 2026-12-23, for `sink_dc` on commit 283e758 and for `source_dc` and `reference_check` on commit 874bec9. The sink array is its extracted layout.
 
+This record predates the cascoded mirror of the symmetrical OTAs, the reference buffer's and follower's larger output stages, the sense ground and the larger MSB pads (commits a8069d3 to 7f52294), and it was not run again after them. The five-sample rows of the CI run in the README are the figures under mismatch for the present circuit.
+
 | Figure | Twenty samples | Bench |
 |---|---|---|
 | Sink `dnl_abs_max_lsb` | 0.14 to 0.68 LSB, every sample within 1 LSB | `sink_dc` |
