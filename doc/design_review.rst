@@ -305,7 +305,7 @@ others from its extracted layout.
        is within 0.04% of its weight on both arrays (sink +0.015 to +0.028% on the schematic, source -0.013 to
        +0.036%, commit a8069d3). Outside tt the source's bits 0 to 4 read -0.13 to -0.17% at ss_cold and +0.07 to
        +0.18% at ff_hot, because its turn device's drain is placed from vss while its reference sits below VH;
-       the sink stays within 0.062%.
+       the sink stays within 0.072% (clean-clone run of b8c4c05, extracted sink).
      - ``sink_dc`` and ``source_dc`` print ``branch_error0_pct`` to ``branch_error7_pct`` and ``inl_max_lsb``;
        rows ``sink_branch_error`` and ``source_branch_error`` at 0.1% at tt.
    * - R4-2
@@ -336,8 +336,9 @@ others from its extracted layout.
        as ``sink_loop`` and ``source_loop`` do. To keep them cheap they hold one array and the reference alone
        (the calibration loops do not move with the output level), which took one run from about 150 s to 100 s
        on the sink and from 200 s to 80 s on the source at ss_cold with the same margins within 0.001 deg, and
-       they run at ss_cold and ff_hot. Before the OTA rework the least margins were 54.0 deg (sink, ss_cold,
-       4.5 V) and 54.6 deg (source, ss_cold, VH - 4.5 V).
+       they run at ss_cold and ff_hot. In the clean-clone run of b8c4c05 the least margins were 56.1 and 55.5 deg
+       (sink, ss_cold and ff_hot) and 57.4 and 59.3 deg (source); at tt, run once outside CI before the MSB pads
+       grew, they were 54.5 and 58.4 deg.
      - Rows ``sink_loop_range_stability`` and ``source_loop_range_stability`` at 45 deg, both ends, ss_cold and
        ff_hot.
    * - R4-6
@@ -347,8 +348,8 @@ others from its extracted layout.
      - ``reference_loop`` breaks both loops at a met1 strap with both arrays at code 255: the follower at its
        feedback gate, the buffer at its output, because vref_sink also closes a loop through the sink currents and
        the sense ground that its string returns to. The output stages were the slow pole: the buffer's now
-       carries 80 uA instead of 50 uA and the follower's 80 uA instead of 40 uA. Before the sense ground the
-       buffer had 57.0 to 64.8 deg and the follower 58.1 to 64.5 deg over the three corners (commit 92c3e88).
+       carries 80 uA instead of 50 uA and the follower's 80 uA instead of 40 uA. In the clean-clone run of
+       b8c4c05 the buffer had 56.8 to 64.6 deg and the follower 58.1 to 64.5 deg over the three corners.
      - Rows ``vref_buffer_stability`` at 45 deg and ``vref_follower_stability`` at 55 deg.
    * - R4-8
      - The trim string's 50 Ohm steps were res_high_po l = 0.48 um, below the kit's 0.50 um.
@@ -379,3 +380,11 @@ others from its extracted layout.
        The planted fault narrows the MSB strap in the layout and the schematic alike, because a strap drawn
        differently from its schematic line already stops the extraction.
      - ``sink_array`` fault ``msb_strap_narrow_layout``, caught as OVER.
+   * - Run time
+     - The main configuration took 143 to 213 CPU minutes in clean-clone runs, against 150 that a 2-core machine
+       needs.
+     - CI refused on a small machine
+     - Not met. The loop benches save only their gain nodes (eight runs at once had run out of memory), the range
+       benches hold one array, and the extracted array has 558 transistors instead of 659. A looser step control
+       in the supply benches was tried and taken back. The clean-clone run of b8c4c05 took 232 CPU minutes.
+     - ``signoff/pending`` row ``ci:cpu_minutes``; the README's run-time table.

@@ -40,87 +40,106 @@ every bench that holds it simulates its extracted netlist. The other blocks are 
 
 ## Results
 
-The figures below come from `signoff run signoff/initbalancedac.toml` and `signoff run signoff/sink_array.toml` as
-`.ci/run` ran them on a clean clone of commit 306ff14 on 2026-12-23, with an empty HOME (22 minutes of wall time,
-143 CPU minutes on 8 cores). The sink array is its extracted layout in every bench that holds it; every other block
-is its schematic. The corners are tt (3.3 V, 37 C), ss_cold (3.0 V, -20 C, resistors and capacitors high) and
-ff_hot (3.6 V, 85 C, low), with dvdd and vh at the ends of their ranges. The mismatch column is the worst of five
-fixed-seed samples at tt. Every binding and own row was met, the pending list was empty, and both configurations
-ended `SIGNOFF PASS`.
+The figures below come from `signoff run signoff/initbalancedac.toml`, `signoff/sink_array.toml` and
+`signoff/crossings.toml` as `.ci/run` ran them on a clean clone of commit b8c4c05 on 2026-12-24, with an empty HOME
+(34 minutes of wall time, 232 CPU minutes on 8 cores). The sink array is its extracted layout in every bench that
+holds it; every other block is its schematic. The corners are tt (3.3 V, 37 C), ss_cold (3.0 V, -20 C, resistors and
+capacitors high) and ff_hot (3.6 V, 85 C, low), with dvdd and vh at the ends of their ranges. The mismatch column is
+the worst of five fixed-seed samples at tt. The two range rows run at ss_cold and ff_hot only, and the two crossing
+rows at the corner named with the crossing's supplies. Every binding and own row was met except the crossing row
+`sink_full_scale_hot_low`, which stands on the pending list, so the main configuration ended `SIGNOFF OPEN`, the drawn
+array's `SIGNOFF PASS`, and the crossings' `SIGNOFF OPEN` (its row `sink_overshoot_passive_low_high_supplies` read
+5.60% against 5% and stands on the pending list, and `source_overshoot_passive_low` was met).
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch |
 |---|---|---|---|---|---|
-| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.050% | 0.071% | 0.028% | |
-| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.001% | 0.055% | 0.031% | 0.12% |
-| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.25% | 0.44% | 0.28% | 0.51% |
-| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 31 | 30 | 31 | 30 |
-| Calibration done after reset release (`system.done_us`) | at most 80 us | 49.5 us | 49.5 us | 49.5 us | |
-| Sink and source on-edge difference (`system.edge_delay_difference_ns`) | at most 100 ns | 36 ns | 14 ns | 30 ns | |
-| Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.53 mA | | | |
-| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.543 mA | 2.539 mA | 2.549 mA | |
-| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.15 | -0.08 | -0.23 | |
-| Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.29 | -0.17 | -0.45 | |
-| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.013% | 0.008% | 0.16% | |
-| Source compliance, five levels (`source_dc.compliance_pct`) | at most 1% | 0.16% | 0.18% | 0.21% | |
-| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.46/0.42/0.44 us | 0.54/0.61/0.65 us | 0.39/0.34/0.37 us | |
-| Sink settling off, worst code (`sink_step.off_us`) | at most 0.5 us | 0.003 us | 0.004 us | 0.003 us | |
-| Sink overshoot, codes 1/128/255 (`sink_step.overshoot_pct`) | at most 5% | 2.2/3.6/1.2% | 1.7/0.7/0.1% | 2.8/3.7/0.7% | |
-| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.34/0.46/0.49 us | 0.47/0.58/0.62 us | 0.25/0.38/0.40 us | |
-| Source settling off, worst code (`source_step.off_us`) | at most 0.5 us | 0.006 us | 0.006 us | 0.006 us | |
-| Source overshoot, codes 1/128/255 (`source_step.overshoot_pct`) | at most 5% | 0.9/1.0/0.3% | 0.7/1.0/0.2% | 1.0/0.2/0.4% | |
-| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 55.4 deg | 56.1 deg | 55.8 deg | |
-| Source loop phase margin, least of 16 (`source_loop.phase_margin_deg`) | at least 45 deg | 58.6 deg | 57.7 deg | 58.9 deg | |
-| Output current with a supply missing (`powerup`, `powerup_late`, `dropout` `.leak_ua`) | at most 1 uA | 0.43 uA | 0.42 uA | 0.42 uA | |
-| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% | | | | 0.58% |
-| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.68 LSB |
-| Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.65 LSB |
-| Model against transistors, full scale (`model.fs_error_pct`) | at most 2% | 0.031% | 0.050% | 0.076% | |
-| Failed checks of the logic bench (`logic.failures`) | 0 | 0 | | | |
-| Control outputs unknown after reset (`logic.unknown_outputs`) | 0 | 0 | | | |
-| Routing violations of the control (`flow.route_violations`) | 0 | 0 | | | |
-| Worst setup and hold slack of the control, slow and fast corners, 5% derate (`flow`) | at least 0 | 18.0 ns and 0.16 ns | | | |
-| Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration) | 2.4225 to 2.6775 mA | met | met | met | |
+| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.237% | 0.004% | 0.159% |  |
+| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.034% | 0.143% | 0.024% | 0.103% |
+| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.46% | 0.64% | 0.47% | 0.87% |
+| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 30 | 30 | 30 | 29 |
+| Calibration done after reset release (`system.done_us`) | at most 80 us | 49.5 us | 49.5 us | 49.5 us |  |
+| Sink and source on-edge difference (`system.edge_delay_difference_ns`) | at most 100 ns | 47 ns | 18 ns | 35 ns |  |
+| Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.60 mA |  |  |  |
+| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.541 mA | 2.538 mA | 2.547 mA |  |
+| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.01 | -0.01 | -0.00 |  |
+| Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.01 | -0.00 | -0.06 |  |
+| Sink branch error against its weight, largest (`sink_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.020% |  |  |  |
+| Source branch error against its weight, largest (`source_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.035% |  |  |  |
+| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.007% | 0.004% | 0.164% |  |
+| Source compliance, five levels (`source_dc.compliance_pct`) | at most 1% | 0.16% | 0.18% | 0.20% |  |
+| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.48/0.51/0.50 us | 0.63/0.72/0.71 us | 0.41/0.41/0.41 us | |
+| Sink settling off, worst code (`sink_step.off_us`) | at most 0.5 us | 0.003 us | 0.004 us | 0.003 us |  |
+| Sink overshoot, codes 1/128/255 (`sink_step.overshoot_pct`) | at most 5% | 2.0/1.6/0.1% | 2.5/0.3/0.0% | 2.3/1.4/0.2% | |
+| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.35/0.58/0.58 us | 0.49/0.74/0.73 us | 0.26/0.47/0.46 us | |
+| Source settling off, worst code (`source_step.off_us`) | at most 0.5 us | 0.006 us | 0.008 us | 0.006 us |  |
+| Source overshoot, codes 1/128/255 (`source_step.overshoot_pct`) | at most 5% | 1.0/0.6/0.1% | 0.8/1.0/0.3% | 1.2/0.1/0.0% | |
+| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 56.6 deg | 57.6 deg | 56.3 deg |  |
+| Source loop phase margin, least of 16 (`source_loop.phase_margin_deg`) | at least 45 deg | 60.3 deg | 59.5 deg | 60.5 deg |  |
+| Sink output loops at 0.8 and 4.5 V, least of 16 (`sink_loop_range.phase_margin_deg`) | at least 45 deg |  | 56.1 deg | 55.5 deg |  |
+| Source output loops at VH - 0.8 and VH - 4.5 V, least of 16 (`source_loop_range.phase_margin_deg`) | at least 45 deg |  | 57.4 deg | 59.3 deg |  |
+| Reference buffer phase margin (`reference_loop.pm_buffer_deg`) | at least 45 deg | 59.0 deg | 64.6 deg | 56.8 deg |  |
+| Reference follower phase margin (`reference_loop.pm_follower_deg`) | at least 55 deg | 60.8 deg | 64.5 deg | 58.1 deg |  |
+| Output current with a supply missing (`powerup.leak_ua`) | at most 1 uA | 0.40 uA | 0.40 uA | 0.39 uA |  |
+| Output current with a supply missing (`powerup_late.leak_ua`) | at most 1 uA | 0.40 uA | 0.40 uA | 0.39 uA |  |
+| Output current with a supply missing (`dropout.leak_ua`) | at most 1 uA | 0.03 uA | 0.05 uA | 0.03 uA |  |
+| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% |  |  |  | 0.66% |
+| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 0.69 LSB |
+| Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 0.80 LSB |
+| Model against transistors, full scale (`model.fs_error_pct`) | at most 2% | 0.026% | 0.055% | 0.056% |  |
+| Failed checks of the logic bench (`logic.failures`) | 0 | 0 |  |  |  |
+| Control outputs unknown after reset (`logic.unknown_outputs`) | 0 | 0 |  |  |  |
+| Routing violations of the control (`flow.route_violations`) | 0 | 0 |  |  |  |
+| Worst setup slack of the control, slow and fast corners, 5% derate (`flow.setup_slack_ns`) | at least 0 | 18.03 ns |  |  |  |
+| Worst hold slack of the control (`flow.hold_slack_ns`) | at least 0 | 0.16 ns |  |  |  |
+| Sink overshoot at code 128, avdd 3.6 V (`sink_step.overshoot_pct`, crossing row) | at most 5% |  | 3.30% |  |  |
+| Sink current at code 255 after 5 us, avdd 3.0 V (`sink_step.final_ma`, crossing row) | 2.4225 to 2.6775 mA |  |  | 2.172 mA (missed) |  |
+| Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration; 2.545 mA the worst) | 2.4225 to 2.6775 mA | met | met | met | |
 
 The drawn sink array passes KLayout's and Magic's DRC with no marker and matches its schematic in LVS; density and
-antenna rules were not run. The four planted faults were caught: an MSB bottom strap drawn 0.68 um wide (strap
-test), the avdd pull-up of `hold_vh` left out of the supply monitor (`monitor_avdd_threshold`), one unit left out
-of the source copy's degeneration string, which moves the model's source reference error by about 7%
-(`reference_ratio`), and the comparator's sense inverted for trim bit 2 in the SAR (`logic_bench`). The supply benches recalibrate twice in `dropout` and count no harness error, and no
-calibration finishes while a supply is missing. The twenty-sample records at tt are in `doc/mismatch-record.md`;
-there one source sample of twenty has a DNL magnitude of 1.04 LSB.
+antenna rules were not run. The four planted faults were caught: the MSB's bottom strap narrowed to 0.68 um in the
+layout and its schematic line (the sense-path test, which reads the metal resistors of the extracted netlist), the
+avdd pull-up of `hold_vh` left out of the supply monitor (`monitor_avdd_threshold`), one unit left out of the source
+copy's degeneration string (`reference_ratio`), and the comparator's sense inverted for trim bit 2 in the SAR
+(`logic_bench`). The supply benches recalibrate twice in `dropout` and count no harness error, and no calibration
+finishes while a supply is missing. The twenty-sample records in `doc/mismatch-record.md` predate this circuit.
+
+The balance at tt (0.237%) is larger than the 0.050% of the earlier landing, and the sink/source on-edge difference
+grew from 36 to 47 ns after the MSB pads were enlarged; both stay far inside their rows, and the cause of the balance
+change has not been traced yet.
 
 ### Run time
 
-The run above took 22 minutes of wall time and 143 CPU minutes (user and system time of `.ci/run` and its
-children) on 8 cores, against an aim of 30 minutes and 150 CPU minutes. On a 2-core machine it should take about 75
-minutes, inside CI's 120. A second clean-clone run, of commit b1bd943 (later documents and a testbench refactor),
-printed the same figures but took 33 minutes and 213 CPU minutes, because the host was about 35% slower at the time:
-the `model` bench alone at tt took 113 s right after it, against 83 s earlier in the day. At that speed a 2-core
-machine would need about 107 minutes, so the margin to CI's 120 minutes depends on the host. The minutes per bench below are the sums of each run's wall time, from its run folder's
-file times, with 8 runs sharing 8 cores.
+The run above took 34 minutes of wall time and 232 CPU minutes (user and system time of `.ci/run` and its children)
+on 8 cores, against an aim of 30 minutes and 150 CPU minutes, so it misses the CPU aim, and a 2-core machine would
+need about 116 minutes against CI's 120. The item stands on the pending list (`ci:cpu_minutes`). Two other clean-clone
+runs the same evening took 221 and 253 CPU minutes. A 30-hold slice of `sink_dc` took the same CPU at the previous
+landing (0af70af) and at this commit on the same host (48 and 47 s), so the benches did not get slower a run: the host
+ran slower than in the earlier measurements, and the new benches (`sink_loop_range`, `source_loop_range`,
+`reference_loop` and the crossing rows) add about 10 CPU minutes. The minutes per bench below are the sums of each
+run's wall time, from its run folder's file times, with 8 runs sharing 8 cores; the model, logic and flow benches and
+the fault reruns make up the rest.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| system | 3 corners and 5 samples | 27 |
-| sink_dc | 3 corners and 5 samples | 25 |
-| dropout, powerup, powerup_late | 3 corners each | 44 |
-| sink_loop, source_loop | 3 corners each | 16 |
-| source_dc | 3 corners and 5 samples | 9 |
-| sink_step, source_step | 9 each | 7 |
-| cal_sensor_check, supply_monitor_check, reference_check, shifter_check | 17 | 8 |
-| model | 3 corners | 3.4 |
-| flow, logic | 1 each | 1.2 |
-| fault reruns (supply monitor, reference, logic) | 7 | 4.6 |
+| system | 3 corners and 5 samples | 46.6 |
+| dropout, powerup, powerup_late | 3 corners each | 66.0 |
+| sink_dc | 3 corners and 5 samples | 39.3 |
+| source_dc | 3 corners and 5 samples | 14.2 |
+| sink_loop, source_loop | 3 corners each | 27.2 |
+| sink_loop_range, source_loop_range | 2 corners and 2 levels each | 6.0 |
+| reference_loop | 3 corners | 1.0 |
+| sink_step, source_step | 11 and 9 | 12.4 |
+| cal_sensor_check, supply_monitor_check, reference_check, shifter_check | 17 | 11.3 |
 
-Earlier runs took 347 and then 165 CPU minutes. `sink_dc` reads its 256 codes from one Gray-coded transient instead
-of 256 operating points, each of which needed gmin stepping on the extracted array, and both dc benches now hold
-each code for 5 us instead of 8 us (DNL within 0.001 LSB and compliance within 0.001% of the longer holds at tt and
-ff_hot, settling drift at most 0.002 LSB). The system bench's clock stops once calibration is done, the supply
-benches take their clock from a sine generator squared by the pin buffer, because a pulse source's corners cut the
-time step at every edge, and the sensor check steps at 2 ns instead of 0.5 ns. About 30% of every whole-circuit run
-is spent reading and expanding the kit's device models, which no bench change can remove.
+The loop benches spend almost all their time in operating points, about 7 s each at tt, because ngspice solves one
+again for every ac analysis and each needs gmin stepping; the range benches hold one array and the reference alone,
+which took a run from about 150 to 100 s on the sink and from 200 to 80 s on the source. The loop benches save only
+the nodes that their gains need, because eight runs at once that kept every node of the extracted array ran the
+machine out of memory. The extracted array now holds 558 transistors instead of 659. Looser step control in the
+supply benches (ngspice's `xtrtol`) halved their time, but let `dropout` ring numerically at ss_cold, so it was taken
+back (`doc/failures/supply-bench-step-tolerance.md`).
 
-`make system` alone, the whole circuit at tt with the extracted array, took about 5 minutes of one core.
+`make system` alone, the whole circuit at tt with the extracted array, takes about 5 to 6 minutes of one core.
 
 ## Operation
 
@@ -189,13 +208,14 @@ test runner, build the control logic and draw the sink array themselves.
 | Command | What it does |
 |---|---|
 | `make system` | runs the whole-circuit bench at the typical corner alone (calibration from reset release, then biphasic pulses), about 5 minutes after the build |
-| `make test` | runs the tests of the bench figure scripts, the generated netlist and the layout's straps |
+| `make test` | runs the tests of the bench figure scripts, the generated netlist and the sense path of the extracted array |
 
 `make signoff` runs `signoff run signoff/initbalancedac.toml`, every bench at every corner and every mismatch
-sample, and `signoff run signoff/sink_array.toml`, the drawn array's DRC, LVS, extraction and check bench, as CI
+sample, `signoff run signoff/sink_array.toml`, the drawn array's DRC, LVS, extraction and check bench, and
+`signoff run signoff/crossings.toml`, the crossing rows at a corner that the main configuration cannot reach, as CI
 does. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, `signoff/pending`, with its reason. `make crossings` runs each block's shortest bench at the corner
-crossings (`doc/crossings.md`), and `make mismatch-record` runs twenty mismatch samples of the dc and reference
+crossings (`doc/crossings.md`, `JOBS=N` runs N at a time), and `make mismatch-record` runs twenty mismatch samples of the dc and reference
 benches (`doc/mismatch-record.md`); neither runs in CI. `make logic` and `make flow` run the logic bench and the
 flow alone, `make model-train` runs the model and the control over a 1 ms pulse train with the parameters of the
 last sign-off run at tt, and `make plots` draws the datasheet's plots from that run (it installs matplotlib from
@@ -212,6 +232,6 @@ PyPI on first use).
 | `flow/` | the OpenROAD flow script of the control, its settings and constraints |
 | `benches/` | ngspice testbenches and their includes (the control path, the d_cosim harness, the loop set-up, the supply bench set-up and the Gray-coded code sweep), the model's fit decks, and the Icarus testbenches of the model and the control |
 | `scripts/` | bench figure scripts, the model and logic bench runners, the datasheet plots and the trimmed-string netlist writer |
-| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (main, drawn sink array, crossings), the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings |
 | `doc/` | the datasheet and its plots, the design review, the crossings and mismatch records, the layout picture, and a note on each circuit that failed on its way |

@@ -73,45 +73,58 @@ diode drop. Keep VH up whenever an electrode is connected.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 306ff14 on 2026-12-23
-(`signoff run signoff/initbalancedac.toml` and `signoff run signoff/sink_array.toml`, both ending `SIGNOFF PASS`).
-The sink array is its extracted layout in every bench that holds it, and every other block is its schematic. The
-corners are tt (3.3 V, 37 C, dvdd 1.8 V, vh 5.0 V), ss_cold (3.0 V, -20 C, 1.62 V, 4.5 V, resistors and capacitors
-high) and ff_hot (3.6 V, 85 C, 1.98 V, 5.5 V, low). The mismatch column is the worst of five fixed-seed samples at
-tt; the twenty-sample records are in `doc/mismatch-record.md`. Rows marked stretch are goals and gate nothing.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit b8c4c05 on 2026-12-24
+(`signoff run` on `signoff/initbalancedac.toml`, `signoff/sink_array.toml` and `signoff/crossings.toml`). The sink
+array is its extracted layout in every bench that holds it, and every other block is its schematic. The corners are
+tt (3.3 V, 37 C, dvdd 1.8 V, vh 5.0 V), ss_cold (3.0 V, -20 C, 1.62 V, 4.5 V, resistors and capacitors high) and
+ff_hot (3.6 V, 85 C, 1.98 V, 5.5 V, low). The mismatch column is the worst of five fixed-seed samples at tt. Rows
+marked stretch are goals and gate nothing. The last row is not met: at avdd 3.0 V and 85 C with fast devices the
+folded OTAs' mirror clamps conduct in operation and the sink delivers about 15% less than its code asks, so you must
+not rely on full scale at that combination until the clamp is reworked (`doc/crossings.md`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch |
 |---|---|---|---|---|---|
-| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.050% | 0.071% | 0.028% | |
-| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.001% | 0.055% | 0.031% | 0.12% |
-| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.25% | 0.44% | 0.28% | 0.51% |
-| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 31 | 30 | 31 | 30 |
-| Calibration done after reset release (`system.done_us`) | at most 80 us | 49.5 us | 49.5 us | 49.5 us | |
-| Sink and source on-edge difference (`system.edge_delay_difference_ns`) | at most 100 ns | 36 ns | 14 ns | 30 ns | |
-| Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.53 mA | | | |
-| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.543 mA | 2.539 mA | 2.549 mA | |
-| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.15 | -0.08 | -0.23 | |
-| Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.29 | -0.17 | -0.45 | |
-| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.013% | 0.008% | 0.16% | |
-| Source compliance, five levels (`source_dc.compliance_pct`) | at most 1% | 0.16% | 0.18% | 0.21% | |
-| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.46/0.42/0.44 us | 0.54/0.61/0.65 us | 0.39/0.34/0.37 us | |
-| Sink settling off, worst code (`sink_step.off_us`) | at most 0.5 us | 0.003 us | 0.004 us | 0.003 us | |
-| Sink overshoot, codes 1/128/255 (`sink_step.overshoot_pct`) | at most 5% | 2.2/3.6/1.2% | 1.7/0.7/0.1% | 2.8/3.7/0.7% | |
-| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.34/0.46/0.49 us | 0.47/0.58/0.62 us | 0.25/0.38/0.40 us | |
-| Source settling off, worst code (`source_step.off_us`) | at most 0.5 us | 0.006 us | 0.006 us | 0.006 us | |
-| Source overshoot, codes 1/128/255 (`source_step.overshoot_pct`) | at most 5% | 0.9/1.0/0.3% | 0.7/1.0/0.2% | 1.0/0.2/0.4% | |
-| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 55.4 deg | 56.1 deg | 55.8 deg | |
-| Source loop phase margin, least of 16 (`source_loop.phase_margin_deg`) | at least 45 deg | 58.6 deg | 57.7 deg | 58.9 deg | |
-| Output current with a supply missing (`powerup`, `powerup_late`, `dropout` `.leak_ua`) | at most 1 uA | 0.43 uA | 0.42 uA | 0.42 uA | |
-| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% | | | | 0.58% |
-| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.68 LSB |
-| Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB | | | | 0.65 LSB |
-| Model against transistors, full scale (`model.fs_error_pct`) | at most 2% | 0.031% | 0.050% | 0.076% | |
-| Failed checks of the logic bench (`logic.failures`) | 0 | 0 | | | |
-| Control outputs unknown after reset (`logic.unknown_outputs`) | 0 | 0 | | | |
-| Routing violations of the control (`flow.route_violations`) | 0 | 0 | | | |
-| Worst setup and hold slack of the control, slow and fast corners, 5% derate (`flow`) | at least 0 | 18.0 ns and 0.16 ns | | | |
-| Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration) | 2.4225 to 2.6775 mA | met | met | met | |
+| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.237% | 0.004% | 0.159% |  |
+| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.034% | 0.143% | 0.024% | 0.103% |
+| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.46% | 0.64% | 0.47% | 0.87% |
+| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 30 | 30 | 30 | 29 |
+| Calibration done after reset release (`system.done_us`) | at most 80 us | 49.5 us | 49.5 us | 49.5 us |  |
+| Sink and source on-edge difference (`system.edge_delay_difference_ns`) | at most 100 ns | 47 ns | 18 ns | 35 ns |  |
+| Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.60 mA |  |  |  |
+| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.541 mA | 2.538 mA | 2.547 mA |  |
+| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.01 | -0.01 | -0.00 |  |
+| Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.01 | -0.00 | -0.06 |  |
+| Sink branch error against its weight, largest (`sink_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.020% |  |  |  |
+| Source branch error against its weight, largest (`source_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.035% |  |  |  |
+| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.007% | 0.004% | 0.164% |  |
+| Source compliance, five levels (`source_dc.compliance_pct`) | at most 1% | 0.16% | 0.18% | 0.20% |  |
+| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.48/0.51/0.50 us | 0.63/0.72/0.71 us | 0.41/0.41/0.41 us | |
+| Sink settling off, worst code (`sink_step.off_us`) | at most 0.5 us | 0.003 us | 0.004 us | 0.003 us |  |
+| Sink overshoot, codes 1/128/255 (`sink_step.overshoot_pct`) | at most 5% | 2.0/1.6/0.1% | 2.5/0.3/0.0% | 2.3/1.4/0.2% | |
+| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.35/0.58/0.58 us | 0.49/0.74/0.73 us | 0.26/0.47/0.46 us | |
+| Source settling off, worst code (`source_step.off_us`) | at most 0.5 us | 0.006 us | 0.008 us | 0.006 us |  |
+| Source overshoot, codes 1/128/255 (`source_step.overshoot_pct`) | at most 5% | 1.0/0.6/0.1% | 0.8/1.0/0.3% | 1.2/0.1/0.0% | |
+| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 56.6 deg | 57.6 deg | 56.3 deg |  |
+| Source loop phase margin, least of 16 (`source_loop.phase_margin_deg`) | at least 45 deg | 60.3 deg | 59.5 deg | 60.5 deg |  |
+| Sink output loops at 0.8 and 4.5 V, least of 16 (`sink_loop_range.phase_margin_deg`) | at least 45 deg |  | 56.1 deg | 55.5 deg |  |
+| Source output loops at VH - 0.8 and VH - 4.5 V, least of 16 (`source_loop_range.phase_margin_deg`) | at least 45 deg |  | 57.4 deg | 59.3 deg |  |
+| Reference buffer phase margin (`reference_loop.pm_buffer_deg`) | at least 45 deg | 59.0 deg | 64.6 deg | 56.8 deg |  |
+| Reference follower phase margin (`reference_loop.pm_follower_deg`) | at least 55 deg | 60.8 deg | 64.5 deg | 58.1 deg |  |
+| Output current with a supply missing (`powerup.leak_ua`) | at most 1 uA | 0.40 uA | 0.40 uA | 0.39 uA |  |
+| Output current with a supply missing (`powerup_late.leak_ua`) | at most 1 uA | 0.40 uA | 0.40 uA | 0.39 uA |  |
+| Output current with a supply missing (`dropout.leak_ua`) | at most 1 uA | 0.03 uA | 0.05 uA | 0.03 uA |  |
+| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% |  |  |  | 0.66% |
+| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 0.69 LSB |
+| Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 0.80 LSB |
+| Model against transistors, full scale (`model.fs_error_pct`) | at most 2% | 0.026% | 0.055% | 0.056% |  |
+| Failed checks of the logic bench (`logic.failures`) | 0 | 0 |  |  |  |
+| Control outputs unknown after reset (`logic.unknown_outputs`) | 0 | 0 |  |  |  |
+| Routing violations of the control (`flow.route_violations`) | 0 | 0 |  |  |  |
+| Worst setup slack of the control, slow and fast corners, 5% derate (`flow.setup_slack_ns`) | at least 0 | 18.03 ns |  |  |  |
+| Worst hold slack of the control (`flow.hold_slack_ns`) | at least 0 | 0.16 ns |  |  |  |
+| Sink overshoot at code 128, avdd 3.6 V (`sink_step.overshoot_pct`, crossing row) | at most 5% |  | 3.30% |  |  |
+| Sink current at code 255 after 5 us, avdd 3.0 V (`sink_step.final_ma`, crossing row) | 2.4225 to 2.6775 mA |  |  | 2.172 mA (missed) |  |
+| Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration; 2.545 mA the worst) | 2.4225 to 2.6775 mA | met | met | met | |
 
 ## Curves
 
@@ -120,11 +133,10 @@ in the results section. The sink array is its extracted layout in every curve.
 
 ![DNL of both arrays over the 256 codes at the three corners](plots/dnl.png)
 
-The DNL is flat except at every multiple of 32, where a folded branch (bit 5, 6 or 7) takes over from the
-symmetrical ones below it. The model's fit shows the cause: at tt the symmetrical branches 0 to 4 deliver 0.4 to 0.6%
-more than their weight on the sink side (about 1% on the source side), while the folded branches are within 0.06%,
-so each such code steps slightly short. It is a systematic error of the symmetrical OTAs, the same at every multiple
-of 32, and not mismatch.
+The DNL stays within 0.06 LSB at every corner. What remains sits at the multiples of 32, where a folded branch
+(bit 5, 6 or 7) takes over from the symmetrical ones below it. At tt every branch is within 0.04% of its weight on
+both arrays, because the symmetrical OTAs' output mirrors are cascoded. Outside tt the source's bits 0 to 4 move to
+-0.17% (ss_cold) and +0.18% (ff_hot), which gives the source's -0.06 LSB at ff_hot.
 
 ![Sink current step at codes 1, 128 and 255, tt](plots/step_sink.png)
 
