@@ -38,13 +38,19 @@ def read_table(path):
     return names, rows
 
 
-def dnl(currents):
-    """DNL of a DAC from the output of every code in order, in LSB of the end-point line."""
+def end_point_lsb(currents, what):
+    """LSB of the end-point line through the 256 code currents of a DAC."""
     if len(currents) != 256:
-        raise MeasureError(f"DNL needs 256 codes, got {len(currents)}")
+        raise MeasureError(f"{what}: 256 codes needed, got {len(currents)}")
     lsb = (currents[255] - currents[0]) / 255
     if lsb == 0:
         raise MeasureError("full scale equals zero scale")
+    return lsb
+
+
+def dnl(currents):
+    """DNL of a DAC from the output of every code in order, in LSB of the end-point line."""
+    lsb = end_point_lsb(currents, "DNL")
     steps = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, 256)]
     worst = min(range(255), key=lambda index: steps[index])
     return {
@@ -58,21 +64,13 @@ def dnl(currents):
 
 def branch_errors(currents):
     """Error of each bit's current against its binary weight, in percent of the end-point LSB line."""
-    if len(currents) != 256:
-        raise MeasureError(f"branch errors need 256 codes, got {len(currents)}")
-    lsb = (currents[255] - currents[0]) / 255
-    if lsb == 0:
-        raise MeasureError("full scale equals zero scale")
+    lsb = end_point_lsb(currents, "branch errors")
     return [((currents[1 << bit] - currents[0]) / ((1 << bit) * lsb) - 1) * 100 for bit in range(8)]
 
 
 def inl_max(currents):
     """Largest INL magnitude against the end-point line, in LSB."""
-    if len(currents) != 256:
-        raise MeasureError(f"INL needs 256 codes, got {len(currents)}")
-    lsb = (currents[255] - currents[0]) / 255
-    if lsb == 0:
-        raise MeasureError("full scale equals zero scale")
+    lsb = end_point_lsb(currents, "INL")
     return max(abs((currents[code] - currents[0]) / lsb - code) for code in range(256))
 
 
