@@ -6,7 +6,7 @@
 * at its gate. inp takes vref_sink, inn the sensed resistor top; out rises when
 * inn < inp. The input well goes to avdd as in ota_sink.
 .subckt ota_sink_folded avdd vss inp inn out pbias
-+ w_tail=8 w_in=200 l_in=15 w_sink=40 w_mirror=6.75 l_mirror=14
++ w_tail=8 w_in=200 l_in=15 w_sink=40 w_mirror=6.75 l_mirror=7
 
 * tail, 10 uA from pbias
 XMtail tail pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_tail} l=4 ad={0.5*w_tail} as={0.5*w_tail} pd={2*(w_tail+0.5)} ps={2*(w_tail+0.5)}
@@ -36,18 +36,15 @@ XMsink_r3 sink_r2 nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w={w_sink} l=20 ad=
 XMclamp_l vss vss left left sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XMclamp_r vss vss right right sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 
-* mirror clamp
-* With the left input off, the left cascode asks the mirror for the whole sink
-* current; the clamp feeds it instead once the mirror gate falls to about 1 V,
-* so the left cascode and its fold stay in saturation.
-XMclamp_mirror avdd vcn mirror vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
-
-* NMOS cascodes, 2 uA
+* NMOS cascodes, about 5.6 uA each at balance
 XMcas_l mirror vcn left vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XMcas_r out vcn right vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 
-* PMOS mirror with wide-swing cascodes, about 5.6 uA; as narrow as the cold corner
-* allows, because its gate is a signal node and its swing sets the overshoot
+* PMOS mirror with wide-swing cascodes, about 5.6 uA; its gate is a signal node and
+* its swing sets the overshoot, so the area stays small, and l=7 keeps its
+* source-gate voltage low: when the left input turns off, the mirror carries the
+* whole sink current and its gate falls by about 0.25 V, which still leaves the left
+* cascode saturated at ss_cold and ff_hot with avdd 3.0 V without a clamp.
 XMmir_l mir_l mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
 XMmir_r mir_r mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w={w_mirror} l={l_mirror} ad={0.5*w_mirror} as={0.5*w_mirror} pd={2*(w_mirror+0.5)} ps={2*(w_mirror+0.5)}
 XMpcas_l mirror vcp mir_l avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9

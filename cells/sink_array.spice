@@ -21,9 +21,8 @@ Xdummy_last vss sink_dummy
 * Bits 5 to 7 use the folded-cascode OTA for offset. Its internal poles sit nearer
 * the crossover than the symmetrical OTA's, so their pads are about 40% larger in
 * area, which brings their loops down to about 1.9 MHz (45 deg of margin before).
-* Bit 7's pad matches bit 5's. Its mirror clamp sits a fixed level above vss while
-* the mirror follows avdd, so at avdd 3.6 V the mirror winds 0.37 V away during the
-* slew, and the slower gate keeps the overshoot that follows within 5%.
+* Bit 7's pad matches bit 5's: its gate slews more slowly into the OTA's recovery at
+* the slow crossings with avdd 3.6 V, where code 128 overshot most.
 Xota7 avdd vss vref_sink top7 drive7 pbias ota_sink_folded
 Xbranch7 avdd vss en_b7 cal_sel cal_sel_b hold_vh drive7
 + gate_out7 pass_gate_out7 gate_cal7 pass_gate_cal7 isink cal top7 bottom7 vss_sense

@@ -470,8 +470,8 @@ def island(cell, side, cursor, y, wf, l, gate, source, drain):
 # folded-cascode OTA: input pair and current sinks in two-dimensional common centroid
 def ota_sink_folded(cell, lower, upper, bit, rows, top, drive):
     size = {"w_tail": 8, "l_tail": 4, "w_in": 200, "l_in": 15, "w_sink": 40, "l_sink": 20,
-            "w_clamp": 1, "l_clamp": 4, "w_clamp_mirror": 10, "l_clamp_mirror": 0.5, "w_cascode": 4, "l_cascode": 1,
-            "w_mirror": 6.75, "l_mirror": 14, "w_bias_sink": 2.6, "w_bias_vcn": 0.8, "l_bias": 4,
+            "w_clamp": 1, "l_clamp": 4, "w_cascode": 4, "l_cascode": 1,
+            "w_mirror": 6.75, "l_mirror": 7, "w_bias_sink": 2.6, "w_bias_vcn": 0.8, "l_bias": 4,
             "w_diode_vcn": 1, "l_diode_vcn": 20, "w_diode_vcp": 1, "l_diode_vcp": 15}
     size["w_diode_sink"] = size["w_sink"] * 2 / 6.5
     size["w_bias_vcp"] = size["w_sink"] / 6.5
@@ -487,15 +487,14 @@ def ota_sink_folded(cell, lower, upper, bit, rows, top, drive):
                        stripes, at=x_sink, pad_column=columns[k])
         rights["lower"].append(end)
 
-    # place bias stacks, cascodes and the mirror clamp beside the sinks
+    # place bias stacks and cascodes beside the sinks
     lower_devices = {
         1: [("nsink",) + series_row(["nsink", "diode_sink1", "diode_sink2", "vss"], size["w_diode_sink"])
             + (size["l_sink"],)],
         2: [("nsink",) + series_row(["vcp", "bias_vcp1", "bias_vcp2", "vss"], size["w_bias_vcp"]) + (size["l_sink"],),
             ("vcn",) + series_row(["vcn", "diode_vcn", "vss"], size["w_diode_vcn"]) + (size["l_diode_vcn"],)],
         3: [("vcn", ["mirror", "left"], size["w_cascode"], size["l_cascode"]),
-            ("vcn", ["right", drive], size["w_cascode"], size["l_cascode"]),
-            ("vcn", ["mirror", "avdd", "mirror"], snap(size["w_clamp_mirror"] / 2), size["l_clamp_mirror"])]}
+            ("vcn", ["right", drive], size["w_cascode"], size["l_cascode"])]}
     local = ("diode_sink1", "diode_sink2", "bias_vcp1", "bias_vcp2", "diode_vcn")
     for k, devices in lower_devices.items():
         for gate, stripes, wf, l in devices:

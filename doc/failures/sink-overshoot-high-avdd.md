@@ -35,4 +35,4 @@ At tt and code 255 the sink reached half of its final current 355 ns after the c
 ## The same clamp at avdd 3.0 V, ff_hot_low
 The mirror clamp's fixed level also explains the slow settling at the crossing ff_hot_low (ff devices, 85 C, resistors and capacitors low, avdd 3.0 V). There the mirror gate's own level, 1.19 V, lies at the clamp's, which conducts in operation (vcn at 1.99 V). It then feeds the left cascode in place of the mirror, so the OTA's output current is starved and bit 7 regulates with an offset. In a scratch copy of the extracted deck at code 255, bit 7's sense node crept up to only 0.1435 V against a vref_sink of 0.1756 V at 1.2 us after the edge and was still rising. With the clamp removed from bit 7 alone, the sense node reached vref_sink, and the final current rose from 2.173 to 2.385 mA. Bits 5 and 6 carry the same clamp, which accounts for most of the remaining shortfall against 2.55 mA. The settling that `sink_step` reports at this crossing (1.05 us at code 255 with the new pad, 0.97 us before) is therefore measured against a final current that is about 15% low.
 
-This is not mended. A clamp level that follows avdd is needed, and it changes the OTA and its layout. `sink_dc` was not run at ff_hot_low, so the full-scale row there is not measured.
+The clamp was later removed and the mirror shortened, which mends both cases (sink full scale at the fast-hot crossing with avdd 3.0 V).
