@@ -364,13 +364,14 @@ others from its extracted layout.
      - ``make crossings`` was run at 00e58e2; it now runs in parallel and names its commit in its log. Both
        code-128 overshoots came from the MSB's folded OTA winding up while its gate slews. The sink's MSB pad grew
        from 35.90 to 39.10 um a side and the source's from 31.25 to 35 um, which gave 3.30% and 1.13%. The
-       fast-hot tail is a fault, not slow settling: the folded OTAs' mirror clamp conducts in operation at avdd
-       3.0 V and 85 C, and the sink delivers 2.173 mA at code 255. It is not mended. The rerun found one more
-       miss, the sink's code-128 overshoot with low capacitors and the highest supplies (5.60%).
+       fast-hot tail was a fault, not slow settling: the folded OTAs' mirror clamp, fixed above vss, conducted in
+       operation at avdd 3.0 V and 85 C, and the sink delivered 2.173 mA at code 255. The rerun found one more
+       miss from the same clamp, the sink's code-128 overshoot with low capacitors and the highest supplies
+       (5.60%). The mirror is now l = 7 um and the clamp is gone: 2.545 mA and 0.04% (extracted, commit 045e00c).
      - Rows ``sink_overshoot_cold_high`` and ``sink_full_scale_hot_low`` (main configuration, at ss_cold and
        ff_hot with the crossing's supplies) and ``source_overshoot_passive_low`` and
        ``sink_overshoot_passive_low_high_supplies`` (``signoff/crossings.toml``, whose corner the main
-       configuration cannot reach through parameters). The two misses stand in ``signoff/pending``.
+       configuration cannot reach through parameters).
    * - R4-18
      - The layout fault was caught by the layout script checking the coordinates that it had been given.
      - Fault caught for the wrong reason

@@ -78,9 +78,7 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 array is its extracted layout in every bench that holds it, and every other block is its schematic. The corners are
 tt (3.3 V, 37 C, dvdd 1.8 V, vh 5.0 V), ss_cold (3.0 V, -20 C, 1.62 V, 4.5 V, resistors and capacitors high) and
 ff_hot (3.6 V, 85 C, 1.98 V, 5.5 V, low). The mismatch column is the worst of five fixed-seed samples at tt. Rows
-marked stretch are goals and gate nothing. The last row is not met: at avdd 3.0 V and 85 C with fast devices the
-folded OTAs' mirror clamps conduct in operation and the sink delivers about 15% less than its code asks, so you must
-not rely on full scale at that combination until the clamp is reworked (`doc/crossings.md`).
+marked stretch are goals and gate nothing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch |
 |---|---|---|---|---|---|
