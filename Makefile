@@ -67,14 +67,17 @@ crossings: setup rtl layout
 
 # Twenty fixed-seed mismatch samples of the array and reference benches at tt, outside CI
 # (JOBS=N limits the cores)
-MISMATCH_BENCHES := sink_dc source_dc reference_check
+# (MISMATCH_BENCHES and MISMATCH_LOG pick some benches and their log)
+MISMATCH_BENCHES ?= sink_dc source_dc reference_check
+MISMATCH_LOG ?= build/mismatch.log
 
 mismatch-record: setup rtl layout
 	@mkdir -p build
-	@date -u +"mismatch record run on %Y-%m-%d %H:%M UTC" > build/mismatch.log
+	@date -u +"mismatch record run on %Y-%m-%d %H:%M UTC at commit $$(git rev-parse --short HEAD)" > $(MISMATCH_LOG)
 	@for bench in $(MISMATCH_BENCHES); do \
-	  echo "== $$bench, 20 samples at tt" | tee -a build/mismatch.log; \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 $(if $(JOBS),-j $(JOBS)) >> build/mismatch.log 2>&1 || echo "$$bench failed" | tee -a build/mismatch.log; \
+	  echo "== $$bench, 20 samples at tt" | tee -a $(MISMATCH_LOG); \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/mismatch/$$bench \
+	    >> $(MISMATCH_LOG) 2>&1 || echo "$$bench failed" | tee -a $(MISMATCH_LOG); \
 	done
 
 # Control logic alone: the self-checking bench and reset test, and the stock flow
