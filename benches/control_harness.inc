@@ -2,8 +2,9 @@
 
 * d_cosim drops an output change when a second input event reaches it within its own
 * delay, so the system bench keeps that delay at 0.1 ns, well below the bridges' 1 ns.
-* The supply benches set it to 10 ns, because with a shorter delay Icarus was advanced
-* past a time step that ngspice then rejected while a supply moved (time reversal).
+* The supply benches set it to 50 ns, because with a shorter delay Icarus was advanced
+* past a time step that ngspice then rejected while a supply moved (time reversal). Every
+* input that the control itself causes (cmp after cmp_clk) arrives later than that.
 .subckt control_harness clk rst_n supply_ok sink_on src_on cmp code7 code6 code5 code4 code3 code2 code1 code0
 + done cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 half_step cal_sel
 + src_en7 src_en6 src_en5 src_en4 src_en3 src_en2 src_en1 src_en0

@@ -31,6 +31,9 @@ Rsrc_on src_on_src src_on 50
 set wr_singlescale
 set wr_vecnames
 save v(avdd) v(dvdd) v(vh) i(vprobe_src) i(vprobe_sink) v(done) v(sink_en7) v(src_en7)
+* Loosen the step control that ngspice tightens for XSPICE devices; the bench judges
+* levels and events, not charge
+set xtrtol=7
 tran 5n 240u 0 100n
 
 * each dropout restarts the calibration, which had finished before it
