@@ -47,6 +47,9 @@ Xbuf_src_on src_on_in 0 0 dvdd dvdd src_on sky130_fd_sc_hd__buf_4
 Xbuf_code_msb code_msb_in 0 0 dvdd dvdd code_msb sky130_fd_sc_hd__buf_4
 Xbuf_code_low code_low_in 0 0 dvdd dvdd code_low sky130_fd_sc_hd__buf_4
 
+* Gear integration at the looser step control below
+.option method=gear
+
 * control logic
 Xcontrol clk rst_n supply_ok sink_on src_on cmp code_msb code_low code_low code_low code_low code_low code_low code_low
 + done cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 half_step cal_sel
@@ -62,6 +65,7 @@ Xdut avdd dvdd vh 0 iref vcal isink isrc
 save v(dvdd) i(vprobe_sink) i(vprobe_src) i(vvcal) i(vavdd) i(vvh) v(done) v(half_step) v(rst_n) v(sink_on) v(src_on)
 + v(code_msb) v(code_low) v(sink_en7) v(sink_en0) v(src_en7) v(src_en0)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cdl) v(return) v(electrode) v(xdut.cal) v(vcal)
+set xtrtol=7
 tran 5n 314u 0 100n
 
 * logic threshold

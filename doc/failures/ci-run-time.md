@@ -15,8 +15,9 @@ Each bench is bound by a different thing, and none by the deck's length alone.
 |---|---|---|
 | `xtrtol=7` in the supply benches, trapezoidal rule, d_cosim delay 50 ns | clean-clone CI of 7f52294 | half the time, but `dropout` at ss_cold rang by 2.5 uA from step to step; taken back (supply-bench-step-tolerance.md) |
 | the eight loops of a kind excited at once, 5 operating points a run instead of 33 | `sink_loop` at tt, commit 045e00c | bit 0's margin moved from 65.4 to 66.4 deg and its crossover from 1.39 to 1.32 MHz, because the in-phase currents add up in the shared output and sense ground; taken back |
-| step limit 250 ns instead of 100 ns in `system` | `system` at tt, no samples, commit 045e00c, both runs side by side | 363 against 372 CPU seconds, while the balance moved from 0.237 to 0.281% and the calibrated mismatch from 0.034 to 0.044%; in `powerup` it took longer (568 against 541 s); taken back |
+| step limit 250 ns instead of 100 ns in `system` | `system` at tt, no samples, commit 045e00c | 23% fewer time points but 363 CPU seconds against 372 to 377 at 100 ns, because the longer steps take more Newton iterations; the figures stayed (balance 0.281%, calibrated mismatch 0.044%); not kept |
 | `xtrtol=7` and Gear integration in the supply benches, d_cosim delay 50 ns | `dropout` at tt, commit 6c595ba, both runs side by side | 373 against 567 CPU seconds, leakage 0.025 against 0.029 uA; with a 10 ns delay `powerup` stopped on a time reversal in the Icarus shim |
+| `xtrtol=7` and Gear integration in `system`, d_cosim delay 0.1 ns as before | `system` at tt, ss_cold and ff_hot, no samples, commit 1be5ebc with this change, both forms side by side | 308, 231 and 315 CPU seconds against 377, 310 and 387; trim 30 at every corner in both, balance within 0.002%, calibrated mismatch within 0.0003%, edge delays within 4 ns |
 
 ## Fix
-The supply benches keep the last attempt: Gear integration removes the step-to-step ringing that the trapezoidal rule left at the looser step control, and with a d_cosim delay of 50 ns every input that the control itself causes (cmp after cmp_clk) still reaches it more than one delay after the event that caused it. All nine runs of the supply benches (tt, ss_cold and ff_hot, commit 6c595ba with this change, four runs at a time) met their rows in 296 to 359 CPU seconds each, and `dropout` at ss_cold read 0.023 uA of leakage with no ringing. The other benches are unchanged, and CI stays above 150 CPU minutes; the figure is on the pending list.
+The supply benches and `system` keep the last two attempts: Gear integration removes the step-to-step ringing that the trapezoidal rule left at the looser step control, and with a d_cosim delay of 50 ns every input that the control itself causes (cmp after cmp_clk) still reaches it more than one delay after the event that caused it. All nine runs of the supply benches (tt, ss_cold and ff_hot, commit 6c595ba with this change, four runs at a time) met their rows in 296 to 359 CPU seconds each, and `dropout` at ss_cold read 0.023 uA of leakage with no ringing. In `system` the trim decisions and figures stayed at all three corners. The other benches are unchanged, and CI stays above 150 CPU minutes; the figure is on the pending list.
