@@ -1,12 +1,11 @@
 * Sink branch
 
-* Steering, clamps, padded gates, pass devices and straps of one binary branch.
-* The OTA drives drive; top is the Kelvin-sensed resistor top and bottom the
-* resistor bottom. The gate nodes are ports so that the loop testbench can
-* break each loop at its gate strap.
+* Steering, clamps, padded gates, pass devices and force strap of one binary
+* branch. The OTA drives drive; top is the Kelvin-sensed resistor top. The gate
+* nodes are ports so that the loop testbench can break each loop at its gate strap.
 .subckt sink_branch avdd vss en_b cal_sel cal_sel_b hold_vh drive
-+ gate_out pass_gate_out gate_cal pass_gate_cal isink cal top bottom vss_sense
-+ w_pass=256 pad=30 top_w=10 top_l=8 bottom_w=6 bottom_l=18
++ gate_out pass_gate_out gate_cal pass_gate_cal isink cal top
++ w_pass=256 pad=30 top_w=10 top_l=8
 
 * select output when en and not cal_sel, calibration when en and cal_sel
 XMnor_out_a nor_out_mid en_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
@@ -51,9 +50,5 @@ XMpass_cal cal pass_gate_cal source source sky130_fd_pr__nfet_g5v0d10v5 w={w_pas
 
 * force strap to the resistor top, Kelvin sense at top
 Rstrap_top source top sky130_fd_pr__res_generic_m1 w={top_w} l={top_l}
-
-* Return strap in met3, resistance x 2^k equal in every bit (0.141 Ohm at the MSB),
-* because a met1 strap cannot reach the MSB's budget.
-Rstrap_bottom bottom vss_sense sky130_fd_pr__res_generic_m3 w={bottom_w} l={bottom_l}
 
 .ends sink_branch

@@ -11,12 +11,12 @@ LAYERS = {
     "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "met1res": (68, 13), "met1pin": (68, 5), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3res": (70, 13), "met3pin": (70, 5),
-    "via3": (70, 44), "met4": (71, 20), "met4pin": (71, 5), "capm": (89, 44),
+    "via3": (70, 44), "met4": (71, 20), "met4res": (71, 13), "met4pin": (71, 5), "capm": (89, 44),
     "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
 }
 
-# sheet resistance at res_typical, Ohm/sq (sky130_fd_pr__res_generic_m1, _m3)
-SHEET = {"met1": 0.125, "met3": 0.047}
+# sheet resistance at res_typical, Ohm/sq (sky130_fd_pr__res_generic_m1, _m3, _m4)
+SHEET = {"met1": 0.125, "met3": 0.047, "met4": 0.047}
 
 METALS = ["li", "met1", "met2", "met3", "met4"]
 # cut layer above each metal: name, size, spacing, inset from the stack's edge
@@ -87,14 +87,13 @@ def ring(cell, layer, implant, x1, y1, x2, y2, width, metal_sides=""):
 
 
 # metal resistor, marker over the whole width and no via under it
-def strap(cell, name, metal, x1, y1, x2, y2, along="x", budget=None, segments=1):
+def strap(cell, name, metal, x1, y1, x2, y2, along="x", budget=None):
     rect(cell, metal, x1, y1, x2, y2)
     rect(cell, metal + "res", x1, y1, x2, y2)
     length, width = (abs(x2 - x1), abs(y2 - y1)) if along == "x" else (abs(y2 - y1), abs(x2 - x1))
     ohms = SHEET[metal] * length / width
-    if name is not None:
-        STRAPS.append({"name": name, "metal": metal, "w": round(width, 3), "l": round(length * segments, 3),
-                       "ohms": ohms * segments, "budget": budget, "segments": segments})
+    STRAPS.append({"name": name, "metal": metal, "w": round(width, 3), "l": round(length, 3), "ohms": ohms,
+                   "budget": budget})
     return ohms
 
 
@@ -297,21 +296,17 @@ ROWS = [half + [centre] + half[::-1] for half, centre in zip(HALF_ROWS, CENTRES)
 GLOBAL_NETS = ["vss", "avdd", "vref_sink", "pbias", "cal_sel", "cal_sel_b", "hold_vh"]
 BRANCH_GAP = 4.0
 STAR_TIE = 4.0
+STAR_BAR = 5.0
+
+# return lane metal per row: the first row's lanes rise to the star bar, the others fall to it
+LANE_METAL = ("met3", "met1", "met4")
+# the top row's lanes are the longest; their width sets the resistance of every lane
+LANE_WIDEST = 2.4
 
 
 def budget(bit):
     """Strap budget: 0.1 % of the branch's sense resistance, 0.15 Ohm at the MSB."""
     return 0.15 * 2 ** (7 - bit)
-
-
-def bottom_strap(bit):
-    """met3 width, total length and segment count with R x 2^k equal to the MSB's 6 x 18 um strap."""
-    width = max(6.0 / 2 ** (7 - bit), 0.3)
-    length = snap(0.141 * 2 ** (7 - bit) * width / SHEET["met3"])
-    segments = 1
-    while length / segments > 30.0:
-        segments += 2
-    return width, length, segments
 
 
 def top_strap(bit):
@@ -686,28 +681,30 @@ def sense_array(cell, x0, y0, levels):
     for r, row in enumerate(ROWS):
         for c, bit in enumerate(row):
             members[bit].append((r, c))
-    heads = {}
+
+    # name each head's net; a unit that ends its branch gets a return lane instead of a bottom track
+    heads, lanes = {}, {}
     for bit, units in members.items():
         for i, unit in enumerate(units):
             series = bit < 3
             upper = f"top{bit}" if not series or i == 0 else f"sense{bit}_{i}"
-            lower = f"bottom{bit}" if not series or i == len(units) - 1 else f"sense{bit}_{i + 1}"
+            lower = f"sense{bit}_{i + 1}" if series and i < len(units) - 1 else None
+            if lower is None:
+                lanes[unit] = (bit, len(units) if series else 1)
             heads[unit] = (upper, lower)
 
     def band_nets(r, index):
         counts = {}
         for c in range(len(ROWS[r])):
             net = heads[(r, c)][index]
-            counts[net] = counts.get(net, 0) + 1
-        # bottom tracks are outside the Kelvin point, so they get twice the width per unit
-        widths = {net: snap(1.2 * max(n, 2) if net.startswith("bottom") else max(0.5, 0.6 * n))
-                  for net, n in counts.items()}
-        widths["bottom7"] = widths.get("bottom7") and 8.0
-        return sorted(((net, w) for net, w in widths.items() if w), key=lambda item: -item[1])
+            if net is not None:
+                counts[net] = counts.get(net, 0) + 1
+        widths = {net: snap(max(0.5, 0.6 * n)) for net, n in counts.items()}
+        return sorted(widths.items(), key=lambda item: -item[1])
 
-    # stack rows and their bands
+    # stack rows and their bands, the star bar between the first and the second row
     track_boxes, y, x_row = {}, y0 + 2.0, x0 + 2.0
-    row_y = []
+    row_y, bottoms = [], {}
     for r in range(len(ROWS)):
         bands = []
         for index in (1, 0):
@@ -721,6 +718,8 @@ def sense_array(cell, x0, y0, levels):
             for head in (lower_head, upper_head):
                 side = x0 + 0.5 if head.left < x_row + 1 else right + 1.5
                 rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
+        for c, (lower_head, _) in enumerate(active):
+            bottoms[(r, c)] = lower_head
         for index, band, height in bands:
             level = y_unit - 1.0 if index == 1 else y_unit + 24.74 + 1.0
             direction = -1 if index == 1 else 1
@@ -738,18 +737,38 @@ def sense_array(cell, x0, y0, levels):
                     track_boxes[net][-1][2].append(head.left)
                 level += direction * (width + 0.6)
         y = y_unit + 24.74 + bands[1][2] + 2.0
+        if r == 0:
+            bar = (y, y + STAR_BAR)
+            y += STAR_BAR + 1.5
     ring_box = (x0, y0, x_row + 17 * pitch - 0.21 + 2.0, y + 0.5)
     ring(cell, "tap", "psdm", *ring_box, 0.5, metal_sides="lrtb")
 
-    # place spines: bottoms and their straps, forces, series nodes on the right, Kelvin taps on the left
+    # draw the star bar in met3 and met4 across the rows
+    stack(cell, "met3", "met4", x_row, bar[0], x_row + 17 * pitch - 0.21, bar[1])
+    x_star = x_row + 8 * pitch + 1.425
+    label(cell, "met4", "vss_sense", x_star, (bar[0] + bar[1]) / 2)
+
+    # size every lane to one resistance per unit, set by the longest lane at its widest
+    spans = {0: (row_y[0] + 2.06, bar[0]), 1: (bar[1], row_y[1] + 0.06), 2: (bar[1], row_y[2] + 0.06)}
+    unit_ohms = SHEET["met4"] * (spans[2][1] - spans[2][0]) / LANE_WIDEST
+    for (r, c), (bit, share) in sorted(lanes.items()):
+        head, metal = bottoms[(r, c)], LANE_METAL[r]
+        low, high = spans[r]
+        width = round(SHEET[metal] * (high - low) / (share * unit_ohms) / 0.01) * 0.01
+        assert (0.14 if metal == "met1" else 0.3) <= width <= LANE_WIDEST, (r, c, width)
+        centre = (head.left + head.right) / 2
+        # land met1 lanes on the bar, lift the others off their heads; stacks stay 0.35 apart for met3
+        if r == 1:
+            pad = max(width, 0.8)
+            stack(cell, "met1", "met3", centre - pad / 2, bar[1] - 1.4, centre + pad / 2, bar[1])
+        else:
+            stack(cell, "met1", metal, head.left + 0.05, head.bottom, head.right - 0.05, head.top)
+        strap(cell, f"return{bit}", metal, centre - width / 2, low, centre + width / 2, high, along="y",
+              budget=budget(3) if share == 1 else budget(bit))
+
+    # place spines: forces, series nodes on the right, Kelvin taps on the left
     x = ring_box[2] + 1.0
     spines = {}
-    for bit in range(7, -1, -1):
-        width, length, segments = bottom_strap(bit)
-        footprint = max(width, 0.5) if segments == 1 else segments * (width + 0.6) - 0.6
-        spines[f"bottom{bit}"] = (x, x + max(2 * width, 0.5))
-        x += max(footprint, 2 * width) + 0.6
-    bottom_right = x - 0.6
     for bit in range(7, -1, -1):
         width = {7: 2.0, 6: 1.0}.get(bit, 0.5)
         spines[f"top{bit}"] = (x, x + width)
@@ -775,9 +794,6 @@ def sense_array(cell, x0, y0, levels):
         sx1, sx2 = spines[net]
         for box in boxes:
             y1, y2, lefts = box
-            if net == "bottom7":
-                stack(cell, "met2", "met3", min(lefts), y1, sx2, y2)
-                continue
             rect(cell, "met2", min(lefts), y1, sx2, y2)
             stack(cell, "met2", "met3", sx1, y1, sx2, y2)
             if net.startswith("top") and box is taps[int(net[3:])]:
@@ -785,14 +801,10 @@ def sense_array(cell, x0, y0, levels):
                 rect(cell, "met2", kx1, y1, min(lefts), y2)
                 stack(cell, "met2", "met3", kx1, y1, kx2, y2)
 
-    # draw spines, the bottoms down into their straps, the rest down to their tracks
-    star_y = levels["star"]
-    strap_top = star_y + 3.0 + 31.2
+    # draw spines, the tops down to their force tracks, the rest between their tracks
     for net, (sx1, sx2) in spines.items():
         ys = [y for box in track_boxes[net] for y in box[:2]]
-        if net.startswith("bottom"):
-            rect(cell, "met3", sx1, strap_top, sx2, max(ys))
-        elif net.startswith("top"):
+        if net.startswith("top"):
             y1, y2 = levels[f"force{net[3:]}"]
             rect(cell, "met3", sx1, y1, sx2, max(ys))
             stack(cell, "met2", "met3", sx1, y1, sx2, y2)
@@ -803,44 +815,22 @@ def sense_array(cell, x0, y0, levels):
         rect(cell, "met3", kx1, y1, kx2, taps[bit][1])
         stack(cell, "met2", "met3", kx1, y1, kx2, y2)
 
-    # fold each bottom strap into odd segments that end on the star bar
-    star = rect(cell, "met3", spines["bottom7"][0], star_y, bottom_right, star_y + 3.0)
-    for bit in range(7, -1, -1):
-        width, length, segments = bottom_strap(bit)
-        sx = spines[f"bottom{bit}"][0]
-        if segments == 1:
-            rect(cell, "met3", sx, star_y + 3.0 + length, sx + max(2 * width, 0.5), strap_top)
-            strap(cell, f"bottom{bit}", "met3", sx, star_y + 3.0, sx + width, star_y + 3.0 + length, along="y",
-                  budget=budget(bit))
-            continue
-        piece = snap(length / segments)
-        low = star_y + 4.2
-        high = low + piece
-        rect(cell, "met3", sx, high, sx + 0.5, strap_top)
-        for k in range(segments):
-            xs = sx + k * (width + 0.6)
-            strap(cell, f"bottom{bit}" if k == 0 else None, "met3", xs, low, xs + width, high, along="y",
-                  budget=budget(bit), segments=segments)
-            if k < segments - 1:
-                jog = (low - 0.5, low) if k % 2 == 0 else (high, high + 0.5)
-                rect(cell, "met3", xs, jog[0], xs + 2 * width + 0.6, jog[1])
-        rect(cell, "met3", xs, star_y + 3.0, xs + width, low)
-    x_star = (star.left + star.right) / 2
-    label(cell, "met3", "vss_sense", x_star, star_y + 1.5)
-
-    # tie the star bar to the vss track through a marked strap, so vss_sense stays a port of its own
+    # tie the star bar down the array's centre to the vss track through a marked strap,
+    # so vss_sense stays a port of its own
+    star_y = levels["star"]
     y1, y2 = levels["vss"]
+    rect(cell, "met4", x_star - STAR_TIE, star_y, x_star + STAR_TIE, bar[0])
+    stack(cell, "met3", "met4", x_star - STAR_TIE / 2, star_y, x_star + STAR_TIE / 2, star_y + 3.0)
     stack(cell, "met2", "met3", x_star - STAR_TIE / 2, y1, x_star + STAR_TIE / 2, y2)
     strap(cell, "star", "met3", x_star - STAR_TIE / 2, y2, x_star + STAR_TIE / 2, star_y, along="y")
 
-    # tie the ring to the vss track
-    x_tie = (ring_box[0] + ring_box[2]) / 2
+    # tie the ring to the vss track beside the star tie
+    x_tie = ring_box[0] + 4.0
     stack(cell, "met1", "met3", x_tie - 1.0, ring_box[1], x_tie + 1.0, ring_box[1] + 0.5)
     rect(cell, "met3", x_tie - 1.0, y1, x_tie + 1.0, ring_box[1] + 0.5)
     stack(cell, "met2", "met3", x_tie - 1.0, y1, x_tie + 1.0, y2)
     label(cell, "met3", "vss", x_tie, (y2 + ring_box[1]) / 2)
-    return {"left": left, "right": right, "kelvin": kelvin, "spines": spines, "ring": ring_box, "tracks": track_boxes,
-            "ties": (star.left, star.right)}
+    return {"left": left, "right": right, "kelvin": kelvin, "spines": spines, "ring": ring_box, "tracks": track_boxes}
 
 
 def sink_array(layout):
@@ -881,7 +871,7 @@ def sink_array(layout):
     extent = sense_array(probe.create_cell("probe"), 0.0, 0.0, levels)
     del STRAPS[drawn:]
     x_array = snap(first - 10.0 - extent["right"])
-    array = sense_array(cell, x_array, bus_top + 37.0, levels)
+    array = sense_array(cell, x_array, bus_top + 8.0, levels)
 
     # join the branches' shared tracks, buses and exits
     tracks = placed[7][1]["tracks"]
@@ -923,13 +913,14 @@ def sink_array(layout):
 
 def report():
     """Print each strap's resistance from its own geometry; tests/test_layout.py judges the extracted paths."""
+    lines = {}
     for entry in STRAPS:
         line = f"strap {entry['name']:10s} {entry['metal']} w={entry['w']:g} l={entry['l']:g} R={entry['ohms']:.4f} Ohm"
         if entry["budget"] is not None:
             line += f", budget {entry['budget']:.3f} Ohm"
-        if entry["segments"] > 1:
-            line += f", in {entry['segments']} segments"
-        print(line)
+        lines[line] = lines.get(line, 0) + 1
+    for line, count in lines.items():
+        print(line + (f", {count} alike" if count > 1 else ""))
 
 
 # render a small picture of the array from its GDS

@@ -168,11 +168,51 @@ def test_units_of_each_branch_are_found():
 
 
 def test_every_branch_has_metal_in_its_sense_path():
-    metal, _ = resistors()
     for bit in range(8):
-        nets = {a for a, b, *_ in metal} | {b for a, b, *_ in metal}
-        assert f"bottom{bit}" in nets, f"no metal resistor on bottom{bit}"
+        print(f"bit {bit}: {sense_paths()[bit][0]:.4f} Ohm of metal from top{bit} to vss_sense")
         assert sense_paths()[bit][0] > 0.01 * 2 ** (7 - bit), f"bit {bit}: no metal in the sense path"
+
+
+def test_every_unit_returns_through_a_lane_of_its_own():
+    """Each unit that ends a branch reaches vss_sense through one metal resistor that no other unit shares."""
+    metal, units = resistors()
+    lanes = {}
+    for a, b, ohms, model, *_ in metal:
+        for here, there in ((a, b), (b, a)):
+            if there == "vss_sense":
+                lanes.setdefault(here, []).append((ohms, model))
+    ends = {}
+    for a, b in units:
+        assert "vss_sense" not in (a, b), f"a sense unit ({a}, {b}) sits on vss_sense with no metal between"
+        for node in (a, b):
+            if node in lanes:
+                ends.setdefault(node, []).append((a, b))
+    misses = []
+    for bit in range(8):
+        tops = [(a, b) for a, b in units if f"top{bit}" in (a, b)]
+        expected = len(tops) if bit >= 3 else 1
+        own = [node for node, shared in ends.items() if any(f"top{bit}" in unit for unit in shared) or
+               (bit < 3 and path_reaches(units, f"top{bit}", node))]
+        shares = [len(ends[node]) for node in own]
+        ohms = [sum(1 / r for r, _ in lanes[node]) ** -1 for node in own]
+        print(f"bit {bit}: {len(own)} lanes for {len(tops)} units at top{bit}, "
+              f"{', '.join(f'{r:.3f}' for r in sorted(set(round(r, 3) for r in ohms)))} Ohm")
+        if len(own) != expected or any(n != 1 for n in shares):
+            misses.append(bit)
+    assert not misses, f"bits without a lane of their own for each unit: {misses}"
+
+
+def path_reaches(units, start, end):
+    """Whether a chain of sense units leads from start to end."""
+    reach, frontier = {start}, [start]
+    while frontier:
+        node = frontier.pop()
+        for a, b in units:
+            for here, there in ((a, b), (b, a)):
+                if here == node and there not in reach and there != "vss":
+                    reach.add(there)
+                    frontier.append(there)
+    return end in reach
 
 
 def test_sense_paths_hold_resistance_times_weight_equal():
