@@ -289,9 +289,11 @@ def mim_pad(cell, x, y, side):
 PAD_SIDE = {7: 39.10, 6: 38.05, 5: 39.10, 4: 37.47, 3: 37.71, 2: 37.83, 1: 37.89, 0: 37.92}
 
 # sense rows, bit of every unit left to right; each row is mirrored about its centre unit
-HALF_ROWS = ([7, 6, 7, 0, 7, 5, 7], [6, 0, 4, 2, 1, 0, 6], [7, 6, 7, 0, 7, 5, 7])
-CENTRES = (1, 3, 1)
-ROWS = [half + [centre] + half[::-1] for half, centre in zip(HALF_ROWS, CENTRES)]
+# sense rows, bit of every unit left to right; the outer rows are mirrored about their centre unit, and the middle
+# row holds the series chains of bits 0 to 2 as serpentines of adjacent units around bit 3
+OUTER_HALF = [7, 6, 7, 5, 7, 6, 7]
+ROWS = [OUTER_HALF + [4] + OUTER_HALF[::-1], [1, 1, 1, 1, 0, 0, 0, 3, 0, 0, 0, 0, 0, 2, 2],
+        OUTER_HALF + [4] + OUTER_HALF[::-1]]
 
 GLOBAL_NETS = ["vss", "avdd", "vref_sink", "pbias", "cal_sel", "cal_sel_b", "hold_vh"]
 BRANCH_GAP = 4.0
@@ -302,6 +304,8 @@ STAR_BAR = 5.0
 LANE_METAL = ("met3", "met1", "met4")
 # the top row's lanes are the longest; their width sets the resistance of every lane
 LANE_WIDEST = 2.4
+# the middle row's met1 lanes, long enough for bit 0's chain lane to stay above met1's least width
+MIDDLE_LANE = 11.0
 
 
 def budget(bit):
@@ -683,28 +687,37 @@ def sense_array(cell, x0, y0, levels):
             members[bit].append((r, c))
 
     # name each head's net; a unit that ends its branch gets a return lane instead of a bottom track
-    heads, lanes = {}, {}
+    heads, lanes, joins = {}, {}, []
     for bit, units in members.items():
+        if bit >= 3:
+            for unit in units:
+                heads[unit] = (f"top{bit}", None)
+                lanes[unit] = (bit, 1)
+            continue
+        # run each chain from a bottom head, turning at every unit; the next unit is entered on the same side
+        entry = 1
         for i, unit in enumerate(units):
-            series = bit < 3
-            upper = f"top{bit}" if not series or i == 0 else f"sense{bit}_{i}"
-            lower = f"sense{bit}_{i + 1}" if series and i < len(units) - 1 else None
-            if lower is None:
-                lanes[unit] = (bit, len(units) if series else 1)
-            heads[unit] = (upper, lower)
+            inlet = f"top{bit}" if i == 0 else f"sense{bit}_{i}"
+            outlet = f"sense{bit}_{i + 1}" if i < len(units) - 1 else None
+            heads[unit] = (outlet, inlet) if entry == 1 else (inlet, outlet)
+            if outlet is not None:
+                joins.append((unit, units[i + 1], 1 - entry))
+            entry = 1 - entry
+        assert entry == 1, f"bit {bit}: a chain must end on a bottom head"
+        lanes[units[-1]] = (bit, len(units))
 
     def band_nets(r, index):
         counts = {}
         for c in range(len(ROWS[r])):
             net = heads[(r, c)][index]
-            if net is not None:
+            if net is not None and net.startswith("top"):
                 counts[net] = counts.get(net, 0) + 1
         widths = {net: snap(max(0.5, 0.6 * n)) for net, n in counts.items()}
         return sorted(widths.items(), key=lambda item: -item[1])
 
     # stack rows and their bands, the star bar between the first and the second row
     track_boxes, y, x_row = {}, y0 + 2.0, x0 + 2.0
-    row_y, bottoms = [], {}
+    row_y, unit_heads = [], {}
     for r in range(len(ROWS)):
         bands = []
         for index in (1, 0):
@@ -712,14 +725,16 @@ def sense_array(cell, x0, y0, levels):
             height = sum(w for _, w in band) + 0.6 * len(band)
             bands.append((index, band, height))
         y_unit = y + bands[0][2] + 1.0
+        if r == 1:
+            y_unit = max(y_unit, bar[1] + MIDDLE_LANE - 0.06)
         row_y.append(y_unit)
         active, dummies, right = sense_row(cell, x_row, y_unit, len(ROWS[r]))
         for lower_head, upper_head in dummies:
             for head in (lower_head, upper_head):
                 side = x0 + 0.5 if head.left < x_row + 1 else right + 1.5
                 rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
-        for c, (lower_head, _) in enumerate(active):
-            bottoms[(r, c)] = lower_head
+        for c, pair in enumerate(active):
+            unit_heads[(r, c)] = pair
         for index, band, height in bands:
             level = y_unit - 1.0 if index == 1 else y_unit + 24.74 + 1.0
             direction = -1 if index == 1 else 1
@@ -748,13 +763,27 @@ def sense_array(cell, x0, y0, levels):
     x_star = x_row + 8 * pitch + 1.425
     label(cell, "met4", "vss_sense", x_star, (bar[0] + bar[1]) / 2)
 
-    # size every lane to one resistance per unit, set by the longest lane at its widest
+    # join chain neighbours head to head, across the gap when adjacent, else by a met3 link over the heads
+    links = {bit: 0.0 for bit in range(3)}
+    for a, b, side in joins:
+        first, second = sorted((unit_heads[a][1 - side], unit_heads[b][1 - side]), key=lambda head: head.left)
+        if abs(a[1] - b[1]) == 1:
+            rect(cell, "met1", first.right, first.bottom, second.left, first.top)
+            continue
+        for head in (first, second):
+            stack(cell, "met1", "met3", head.left + 0.05, head.bottom, head.right - 0.05, head.top)
+        bit = ROWS[a[0]][a[1]]
+        links[bit] += strap(cell, f"link{bit}", "met3", first.right - 0.05, first.bottom, second.left + 0.05, first.top)
+
+    # size every lane to one resistance per unit, set by the longest lane at its widest; a chain's lane takes
+    # the share of all its units less its links
     spans = {0: (row_y[0] + 2.06, bar[0]), 1: (bar[1], row_y[1] + 0.06), 2: (bar[1], row_y[2] + 0.06)}
     unit_ohms = SHEET["met4"] * (spans[2][1] - spans[2][0]) / LANE_WIDEST
     for (r, c), (bit, share) in sorted(lanes.items()):
-        head, metal = bottoms[(r, c)], LANE_METAL[r]
+        head, metal = unit_heads[(r, c)][0], LANE_METAL[r]
         low, high = spans[r]
-        width = round(SHEET[metal] * (high - low) / (share * unit_ohms) / 0.01) * 0.01
+        ohms = share * unit_ohms - links.get(bit, 0.0)
+        width = round(SHEET[metal] * (high - low) / ohms / 0.01) * 0.01
         assert (0.14 if metal == "met1" else 0.3) <= width <= LANE_WIDEST, (r, c, width)
         centre = (head.left + head.right) / 2
         # land met1 lanes on the bar, lift the others off their heads; stacks stay 0.35 apart for met3
@@ -766,17 +795,13 @@ def sense_array(cell, x0, y0, levels):
         strap(cell, f"return{bit}", metal, centre - width / 2, low, centre + width / 2, high, along="y",
               budget=budget(3) if share == 1 else budget(bit))
 
-    # place spines: forces, series nodes on the right, Kelvin taps on the left
+    # place spines: forces on the right, Kelvin taps on the left
     x = ring_box[2] + 1.0
     spines = {}
     for bit in range(7, -1, -1):
         width = {7: 2.0, 6: 1.0}.get(bit, 0.5)
         spines[f"top{bit}"] = (x, x + width)
         x += width + 0.6
-    for net in sorted(track_boxes):
-        if net.startswith("sense"):
-            spines[net] = (x, x + 0.5)
-            x += 1.1
     right = x
     x = x0 - 1.0
     kelvin = {}
@@ -801,15 +826,12 @@ def sense_array(cell, x0, y0, levels):
                 rect(cell, "met2", kx1, y1, min(lefts), y2)
                 stack(cell, "met2", "met3", kx1, y1, kx2, y2)
 
-    # draw spines, the tops down to their force tracks, the rest between their tracks
+    # draw spines down to their force tracks
     for net, (sx1, sx2) in spines.items():
         ys = [y for box in track_boxes[net] for y in box[:2]]
-        if net.startswith("top"):
-            y1, y2 = levels[f"force{net[3:]}"]
-            rect(cell, "met3", sx1, y1, sx2, max(ys))
-            stack(cell, "met2", "met3", sx1, y1, sx2, y2)
-        else:
-            rect(cell, "met3", sx1, min(ys), sx2, max(ys))
+        y1, y2 = levels[f"force{net[3:]}"]
+        rect(cell, "met3", sx1, y1, sx2, max(ys))
+        stack(cell, "met2", "met3", sx1, y1, sx2, y2)
     for bit, (kx1, kx2) in kelvin.items():
         y1, y2 = levels[f"kelvin{bit}"]
         rect(cell, "met3", kx1, y1, kx2, taps[bit][1])

@@ -177,42 +177,38 @@ def test_every_unit_returns_through_a_lane_of_its_own():
     """Each unit that ends a branch reaches vss_sense through one metal resistor that no other unit shares."""
     metal, units = resistors()
     lanes = {}
-    for a, b, ohms, model, *_ in metal:
+    for a, b, ohms, *_ in metal:
         for here, there in ((a, b), (b, a)):
             if there == "vss_sense":
-                lanes.setdefault(here, []).append((ohms, model))
-    ends = {}
+                lanes.setdefault(here, []).append(ohms)
     for a, b in units:
         assert "vss_sense" not in (a, b), f"a sense unit ({a}, {b}) sits on vss_sense with no metal between"
-        for node in (a, b):
-            if node in lanes:
-                ends.setdefault(node, []).append((a, b))
     misses = []
     for bit in range(8):
-        tops = [(a, b) for a, b in units if f"top{bit}" in (a, b)]
-        expected = len(tops) if bit >= 3 else 1
-        own = [node for node, shared in ends.items() if any(f"top{bit}" in unit for unit in shared) or
-               (bit < 3 and path_reaches(units, f"top{bit}", node))]
-        shares = [len(ends[node]) for node in own]
-        ohms = [sum(1 / r for r, _ in lanes[node]) ** -1 for node in own]
-        print(f"bit {bit}: {len(own)} lanes for {len(tops)} units at top{bit}, "
-              f"{', '.join(f'{r:.3f}' for r in sorted(set(round(r, 3) for r in ohms)))} Ohm")
-        if len(own) != expected or any(n != 1 for n in shares):
+        nodes = branch_nodes(metal, units, f"top{bit}")
+        ends = [node for node in nodes if node in lanes]
+        parallel = sum(1 for a, b in units if f"top{bit}" in (a, b))
+        expected = parallel if bit >= 3 else 1
+        shared = [node for node in ends if sum(node in unit for unit in units) != 1 or len(lanes[node]) != 1]
+        ohms = sorted({round(lanes[node][0], 3) for node in ends})
+        print(f"bit {bit}: {len(ends)} lanes for {parallel} units at top{bit}, {ohms} Ohm")
+        if len(ends) != expected or shared:
             misses.append(bit)
     assert not misses, f"bits without a lane of their own for each unit: {misses}"
 
 
-def path_reaches(units, start, end):
-    """Whether a chain of sense units leads from start to end."""
+def branch_nodes(metal, units, start):
+    """Nodes reached from start through sense units and metal, short of vss_sense and vss."""
+    edges = [(a, b) for a, b, *_ in metal] + list(units)
     reach, frontier = {start}, [start]
     while frontier:
         node = frontier.pop()
-        for a, b in units:
+        for a, b in edges:
             for here, there in ((a, b), (b, a)):
-                if here == node and there not in reach and there != "vss":
+                if here == node and there not in reach and there not in ("vss_sense", "vss"):
                     reach.add(there)
                     frontier.append(there)
-    return end in reach
+    return reach
 
 
 def test_sense_paths_hold_resistance_times_weight_equal():
