@@ -17,6 +17,8 @@ LAYERS = {
 
 # sheet resistance at res_typical, Ohm/sq (sky130_fd_pr__res_generic_m1, _m3, _m4)
 SHEET = {"met1": 0.125, "met3": 0.047, "met4": 0.047}
+# electrical width short of the drawn one, um (the kit's m1_dw, m3_dw, m4_dw)
+NARROW = {"met1": 0.039, "met3": 0.025, "met4": 0.025}
 
 METALS = ["li", "met1", "met2", "met3", "met4"]
 # cut layer above each metal: name, size, spacing, inset from the stack's edge
@@ -91,7 +93,7 @@ def strap(cell, name, metal, x1, y1, x2, y2, along="x", budget=None):
     rect(cell, metal, x1, y1, x2, y2)
     rect(cell, metal + "res", x1, y1, x2, y2)
     length, width = (abs(x2 - x1), abs(y2 - y1)) if along == "x" else (abs(y2 - y1), abs(x2 - x1))
-    ohms = SHEET[metal] * length / width
+    ohms = SHEET[metal] * length / (width - NARROW.get(metal, 0.0))
     STRAPS.append({"name": name, "metal": metal, "w": round(width, 3), "l": round(length, 3), "ohms": ohms,
                    "budget": budget})
     return ohms
@@ -246,6 +248,21 @@ def sense_row(cell, x, y, units):
     return heads[1:-1], [heads[0], heads[-1]], right
 
 
+# res_high_po 0.69 x 1 Kelvin resistor; heads return their met1 boxes
+def kelvin_resistor(cell, x, y):
+    head = 2.08
+    top = y + KELVIN_L + 2 * head
+    rect(cell, "poly", x, y, x + KELVIN_W, top)
+    rect(cell, "polyres", x, y + head, x + KELVIN_W, top - head)
+    heads = []
+    for low, high in ((y, y + head), (top - head, top)):
+        rect(cell, "licon", x + 0.25, max(low, y + 0.08), x + 0.44, min(high, top - 0.08))
+        rect(cell, "li", x, low, x + KELVIN_W, high)
+        cuts(cell, "mcon", x + 0.09, low + 0.09, x + KELVIN_W - 0.09, high - 0.09, 0.17, 0.19)
+        heads.append(rect(cell, "met1", x + 0.05, low + 0.03, x + KELVIN_W - 0.05, high - 0.03))
+    return heads
+
+
 # widest pass finger; the pocket's tap ring on all four sides keeps every diffusion within latch-up distance
 PASS_FINGER = 32.0
 
@@ -302,8 +319,11 @@ STAR_BAR = 5.0
 
 # return lane metal per row: the first row's lanes rise to the star bar, the others fall to it
 LANE_METAL = ("met3", "met1", "met4")
-# the top row's lanes are the longest; their width sets the resistance of every lane
+# widest lane of the outer rows; the longest of them sets the resistance of every lane
 LANE_WIDEST = 2.4
+# Kelvin resistor of each unit of bits 4 to 7, above its top head, and the strip it takes
+KELVIN_W, KELVIN_L = 0.69, 1.0
+KELVIN_STRIP = 0.6 + KELVIN_L + 2 * 2.08
 # the middle row's met1 lanes, long enough for bit 0's chain lane to stay above met1's least width
 MIDDLE_LANE = 11.0
 
@@ -713,6 +733,8 @@ def sense_array(cell, x0, y0, levels):
             if net is not None and net.startswith("top"):
                 counts[net] = counts.get(net, 0) + 1
         widths = {net: snap(max(0.5, 0.6 * n)) for net, n in counts.items()}
+        if index == 0:
+            widths.update({f"kelvin{bit}": 0.5 for bit in set(ROWS[r]) if bit >= 4})
         return sorted(widths.items(), key=lambda item: -item[1])
 
     # stack rows and their bands, the star bar between the first and the second row
@@ -735,23 +757,45 @@ def sense_array(cell, x0, y0, levels):
                 rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
         for c, pair in enumerate(active):
             unit_heads[(r, c)] = pair
+        # take each top head of bits 4 to 7 through a Kelvin resistor of its own to the bit's Kelvin track;
+        # the force drop keeps to the column's left, the resistor to its right
+        strip = KELVIN_STRIP if any(bit >= 4 for bit in ROWS[r]) else 0.0
+        drops = {}
+        for c, (lower_head, upper_head) in enumerate(active):
+            bit = ROWS[r][c]
+            for index, head, near in ((0, upper_head, upper_head.top), (1, lower_head, lower_head.bottom)):
+                net = heads[(r, c)][index]
+                if net is None or not net.startswith("top"):
+                    continue
+                if index == 0 and bit >= 4:
+                    x_kelvin = head.left + 1.98
+                    low, high = kelvin_resistor(cell, x_kelvin, y_unit + 24.74 + 0.6)
+                    rect(cell, "met1", low.left, head.top - 0.5, low.right, low.top)
+                    drops[(c, index)] = [(net, head.left, head.left + 1.48, near),
+                                         (f"kelvin{bit}", high.left, high.right, high.top)]
+                else:
+                    drops[(c, index)] = [(net, head.left, head.right, near)]
+        if strip:
+            rect(cell, "rpm", x_row - 0.2, y_unit + 24.0, right + 0.2, y_unit + 24.74 + strip + 0.2)
+            rect(cell, "psdm", x_row - 0.11, y_unit + 24.0, right + 0.11, y_unit + 24.74 + strip + 0.11)
+            rect(cell, "npc", x_row - 0.095, y_unit + 24.0, right + 0.095, y_unit + 24.74 + strip + 0.095)
+
         for index, band, height in bands:
-            level = y_unit - 1.0 if index == 1 else y_unit + 24.74 + 1.0
+            level = y_unit - 1.0 if index == 1 else y_unit + 24.74 + strip + 1.0
             direction = -1 if index == 1 else 1
             for net, width in band:
                 box = (level, level + direction * width)
                 track_boxes.setdefault(net, []).append((min(box), max(box), []))
-                for c, (lower_head, upper_head) in enumerate(active):
-                    if heads[(r, c)][index] != net:
-                        continue
-                    head = upper_head if index == 0 else lower_head
-                    far = max(box) if index == 0 else min(box)
-                    near = head.top if index == 0 else head.bottom
-                    rect(cell, "met1", head.left, near, head.right, far)
-                    cuts(cell, "via1", head.left + 0.1, min(box) + 0.1, head.right - 0.1, max(box) - 0.1, 0.15, 0.17)
-                    track_boxes[net][-1][2].append(head.left)
+                for c in range(len(active)):
+                    for drop_net, x1, x2, near in drops.get((c, index), []):
+                        if drop_net != net:
+                            continue
+                        far = max(box) if index == 0 else min(box)
+                        rect(cell, "met1", x1, near, x2, far)
+                        cuts(cell, "via1", x1 + 0.1, min(box) + 0.1, x2 - 0.1, max(box) - 0.1, 0.15, 0.17)
+                        track_boxes[net][-1][2].append(x1)
                 level += direction * (width + 0.6)
-        y = y_unit + 24.74 + bands[1][2] + 2.0
+        y = y_unit + 24.74 + strip + bands[1][2] + 2.0
         if r == 0:
             bar = (y, y + STAR_BAR)
             y += STAR_BAR + 1.5
@@ -778,12 +822,12 @@ def sense_array(cell, x0, y0, levels):
     # size every lane to one resistance per unit, set by the longest lane at its widest; a chain's lane takes
     # the share of all its units less its links
     spans = {0: (row_y[0] + 2.06, bar[0]), 1: (bar[1], row_y[1] + 0.06), 2: (bar[1], row_y[2] + 0.06)}
-    unit_ohms = SHEET["met4"] * (spans[2][1] - spans[2][0]) / LANE_WIDEST
+    unit_ohms = SHEET["met4"] * max(spans[r][1] - spans[r][0] for r in (0, 2)) / (LANE_WIDEST - NARROW["met4"])
     for (r, c), (bit, share) in sorted(lanes.items()):
         head, metal = unit_heads[(r, c)][0], LANE_METAL[r]
         low, high = spans[r]
         ohms = share * unit_ohms - links.get(bit, 0.0)
-        width = round(SHEET[metal] * (high - low) / ohms / 0.01) * 0.01
+        width = round((SHEET[metal] * (high - low) / ohms + NARROW[metal]) / 0.01) * 0.01
         assert (0.14 if metal == "met1" else 0.3) <= width <= LANE_WIDEST, (r, c, width)
         centre = (head.left + head.right) / 2
         # land met1 lanes on the bar, lift the others off their heads; stacks stay 0.35 apart for met3
@@ -810,18 +854,24 @@ def sense_array(cell, x0, y0, levels):
         x -= 1.1
     left = x
 
-    # tap each resistor top once, on the track nearest the array's centre, so the Kelvin line carries no current
-    centre = (y0 + y) / 2
-    taps = {bit: min(track_boxes[f"top{bit}"], key=lambda box: abs(box[0] + box[1] - 2 * centre)) for bit in kelvin}
+    # tap bits 0 to 3 on their one top track at the head's end, where the Kelvin line carries no current;
+    # bits 4 to 7 join all their Kelvin tracks
+    taps = {bit: track_boxes[f"kelvin{bit}" if bit >= 4 else f"top{bit}"] for bit in kelvin}
+    assert all(len(taps[bit]) == 1 for bit in range(4)), "bits 0 to 3 need one top head each"
 
     # draw tracks and join them to their spines
     for net, boxes in track_boxes.items():
-        sx1, sx2 = spines[net]
         for box in boxes:
             y1, y2, lefts = box
+            if net.startswith("kelvin"):
+                kx1, kx2 = kelvin[int(net[6:])]
+                rect(cell, "met2", kx1, y1, max(lefts) + KELVIN_W - 0.1, y2)
+                stack(cell, "met2", "met3", kx1, y1, kx2, y2)
+                continue
+            sx1, sx2 = spines[net]
             rect(cell, "met2", min(lefts), y1, sx2, y2)
             stack(cell, "met2", "met3", sx1, y1, sx2, y2)
-            if net.startswith("top") and box is taps[int(net[3:])]:
+            if int(net[3:]) < 4:
                 kx1, kx2 = kelvin[int(net[3:])]
                 rect(cell, "met2", kx1, y1, min(lefts), y2)
                 stack(cell, "met2", "met3", kx1, y1, kx2, y2)
@@ -834,7 +884,7 @@ def sense_array(cell, x0, y0, levels):
         stack(cell, "met2", "met3", sx1, y1, sx2, y2)
     for bit, (kx1, kx2) in kelvin.items():
         y1, y2 = levels[f"kelvin{bit}"]
-        rect(cell, "met3", kx1, y1, kx2, taps[bit][1])
+        rect(cell, "met3", kx1, y1, kx2, max(box[1] for box in taps[bit]))
         stack(cell, "met2", "met3", kx1, y1, kx2, y2)
 
     # tie the star bar down the array's centre to the vss track through a marked strap,

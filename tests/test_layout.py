@@ -12,9 +12,13 @@ NETLIST = os.path.join(ROOT, "build", "extracted", "sink_array.spice")
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 KIT = os.path.join(os.environ.get("PDK_ROOT", "nokit"), "sky130A", "libs.tech", "ngspice", "r+c",
                    "res_typical__cap_typical.spice")
+KIT_MODELS = os.path.join(os.environ.get("PDK_ROOT", "nokit"), "sky130A", "libs.tech", "ngspice",
+                          "sky130_fd_pr__model__r+c.model.spice")
 
 # sense unit at its nominal value; only the metal's share of each path is judged
 UNIT_OHMS = 2500.0
+UNIT_WIDTH = 2.85
+KELVIN_WIDTH = 0.69
 MSB_BUDGET = 0.15
 SPREAD = 0.2
 _cache = {}
@@ -29,6 +33,18 @@ def kit_sheets():
         assert match, f"no rm{metal} in {KIT}"
         sheets[f"sky130_fd_pr__res_generic_m{metal}"] = float(match.group(1))
     return sheets
+
+
+def kit_narrowing():
+    """How much narrower each metal resistor is than drawn, um, from the kit's m1_dw to m5_dw."""
+    with open(KIT_MODELS) as handle:
+        text = handle.read()
+    narrow = {}
+    for metal in range(1, 6):
+        match = re.search(rf"\bm{metal}_dw\s*=\s*(-?[\d.]+)u", text)
+        assert match, f"no m{metal}_dw in {KIT_MODELS}"
+        narrow[f"sky130_fd_pr__res_generic_m{metal}"] = -float(match.group(1))
+    return narrow
 
 
 def extracted_netlist():
@@ -58,9 +74,11 @@ def extracted_netlist():
 
 
 def resistors():
-    """Metal resistors (a, b, ohms, model, w, l) and sense units (a, b) of the extracted array."""
-    sheets = kit_sheets()
-    metal, units = [], []
+    """Metal resistors (a, b, ohms at the electrical width, model, w, l), sense units (a, b) and Kelvin resistors (a, b, l) of the array."""
+    if "resistors" in _cache:
+        return _cache["resistors"]
+    sheets, narrow = kit_sheets(), kit_narrowing()
+    metal, units, kelvin = [], [], []
     for line in extracted_netlist():
         fields = line.split()
         name = fields[0].lower()
@@ -74,10 +92,26 @@ def resistors():
             values = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
             assert "w" in values and "l" in values, f"resistor without w and l: {line}"
             width, length = float(values["w"]), float(values["l"])
-            metal.append((fields[1], fields[2], sheets[model] * length / width, model, width, length))
+            metal.append((fields[1], fields[2], sheets[model] * length / (width - narrow[model]), model, width, length))
         elif name.startswith("x") and any(field.startswith("sky130_fd_pr__res_high_po") for field in fields):
-            units.append((fields[1], fields[2]))
-    return metal, units
+            model = next(field for field in fields if field.startswith("sky130_fd_pr__res_high_po"))
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            match = re.search(r"_(\d)p(\d+)$", model)
+            width = float(f"{match.group(1)}.{match.group(2)}") if match else float(values.get("w", "nan"))
+            if width == UNIT_WIDTH:
+                units.append((fields[1], fields[2]))
+            elif width == KELVIN_WIDTH:
+                kelvin.append((fields[1], fields[2], float(values["l"])))
+    _cache["resistors"] = (metal, units, kelvin)
+    return metal, units, kelvin
+
+
+def force_node(bit):
+    """The node that a bit's units share at their tops: topK itself, or the far end of its Kelvin resistors."""
+    _, _, kelvin = resistors()
+    ends = {b if a == f"top{bit}" else a for a, b, _ in kelvin if f"top{bit}" in (a, b)}
+    assert len(ends) <= 1, f"bit {bit}: Kelvin resistors reach {sorted(ends)}"
+    return ends.pop() if ends else f"top{bit}"
 
 
 def path_resistance(metal, units, start, end, metal_scale):
@@ -146,15 +180,15 @@ def solve(matrix):
 
 
 def sense_paths():
-    """Metal resistance of each branch from its Kelvin point (top) to the sense ground."""
+    """Metal resistance of each branch from its units' tops to the sense ground."""
     if "paths" in _cache:
         return _cache["paths"]
-    metal, units = resistors()
+    metal, units, _ = resistors()
     assert metal, "the extracted netlist holds no metal resistor"
     paths = {}
     for bit in range(8):
-        whole = path_resistance(metal, units, f"top{bit}", "vss_sense", 1.0)
-        bare = path_resistance(metal, units, f"top{bit}", "vss_sense", 0.0)
+        whole = path_resistance(metal, units, force_node(bit), "vss_sense", 1.0)
+        bare = path_resistance(metal, units, force_node(bit), "vss_sense", 0.0)
         paths[bit] = (whole - bare, bare)
     _cache["paths"] = paths
     return paths
@@ -169,13 +203,13 @@ def test_units_of_each_branch_are_found():
 
 def test_every_branch_has_metal_in_its_sense_path():
     for bit in range(8):
-        print(f"bit {bit}: {sense_paths()[bit][0]:.4f} Ohm of metal from top{bit} to vss_sense")
+        print(f"bit {bit}: {sense_paths()[bit][0]:.4f} Ohm of metal from {force_node(bit)} to vss_sense")
         assert sense_paths()[bit][0] > 0.01 * 2 ** (7 - bit), f"bit {bit}: no metal in the sense path"
 
 
 def test_every_unit_returns_through_a_lane_of_its_own():
     """Each unit that ends a branch reaches vss_sense through one metal resistor that no other unit shares."""
-    metal, units = resistors()
+    metal, units, _ = resistors()
     lanes = {}
     for a, b, ohms, *_ in metal:
         for here, there in ((a, b), (b, a)):
@@ -185,16 +219,31 @@ def test_every_unit_returns_through_a_lane_of_its_own():
         assert "vss_sense" not in (a, b), f"a sense unit ({a}, {b}) sits on vss_sense with no metal between"
     misses = []
     for bit in range(8):
-        nodes = branch_nodes(metal, units, f"top{bit}")
+        start = force_node(bit)
+        nodes = branch_nodes(metal, units, start)
         ends = [node for node in nodes if node in lanes]
-        parallel = sum(1 for a, b in units if f"top{bit}" in (a, b))
+        parallel = sum(1 for a, b in units if start in (a, b))
         expected = parallel if bit >= 3 else 1
         shared = [node for node in ends if sum(node in unit for unit in units) != 1 or len(lanes[node]) != 1]
         ohms = sorted({round(lanes[node][0], 3) for node in ends})
-        print(f"bit {bit}: {len(ends)} lanes for {parallel} units at top{bit}, {ohms} Ohm")
+        print(f"bit {bit}: {len(ends)} lanes for {parallel} units at {start}, {ohms} Ohm")
         if len(ends) != expected or shared:
             misses.append(bit)
     assert not misses, f"bits without a lane of their own for each unit: {misses}"
+
+
+def test_kelvin_point_of_every_parallel_bit_averages_its_units():
+    """Where several units share a top, each feeds topK through a Kelvin resistor of its own, all alike."""
+    _, units, kelvin = resistors()
+    misses = []
+    for bit in range(8):
+        start = force_node(bit)
+        parallel = sum(1 for a, b in units if start in (a, b))
+        lengths = [length for a, b, length in kelvin if f"top{bit}" in (a, b)]
+        print(f"bit {bit}: {parallel} units at {start}, {len(lengths)} Kelvin resistors to top{bit}")
+        if parallel > 1 and (len(lengths) != parallel or len(set(lengths)) != 1):
+            misses.append(bit)
+    assert not misses, f"bits whose Kelvin point does not average their units: {misses}"
 
 
 def branch_nodes(metal, units, start):
@@ -229,11 +278,13 @@ def test_sense_paths_hold_resistance_times_weight_equal():
 
 
 def test_sheet_resistances_are_the_kit_typical_ones():
-    sheets = kit_sheets()
+    sheets, narrow = kit_sheets(), kit_narrowing()
     with open(SCRIPT) as handle:
-        line = next(line for line in handle if line.startswith("SHEET = "))
-    entries = re.findall(r'"met(\d)": ([\d.]+)', line)
-    assert entries, f"unparsed line: {line}"
-    for metal, value in entries:
-        print(f"met{metal}: {value} Ohm/sq in the script")
-        assert float(value) == sheets[f"sky130_fd_pr__res_generic_m{metal}"], metal
+        lines = handle.readlines()
+    for name, kit in (("SHEET", sheets), ("NARROW", narrow)):
+        line = next(line for line in lines if line.startswith(f"{name} = "))
+        entries = re.findall(r'"met(\d)": ([\d.]+)', line)
+        assert entries, f"unparsed line: {line}"
+        for metal, value in entries:
+            print(f"met{metal}: {name.lower()} {value} in the script")
+            assert float(value) == kit[f"sky130_fd_pr__res_generic_m{metal}"], (name, metal)

@@ -269,8 +269,9 @@ The sink array with its OTAs is drawn by `layout/sink_array.py` (klayout.db) and
 are interleaved in a common-centroid pattern with dummies at the ends of each row, each OTA's input pair and loads
 are common-centroid, and each branch has Kelvin connections to the top of its resistor. The resistor bottoms return
 to one star bar, each unit through a return lane of its own. The lanes are drawn as kit metal resistors of equal
-resistance, so the extracted netlist keeps them and R x 2^k is equal across the bits. Each pass-device pair sits in an
-isolated p-well tied to its source. The ports are labelled in the top cell on met3 and met4, with the enables on their
+resistance, so the extracted netlist keeps them and R x 2^k is equal across the bits. Where a bit has several units,
+each unit's top feeds the OTA's input through an equal Kelvin resistor, so the OTA regulates the mean of the unit tops.
+Each pass-device pair sits in an isolated p-well tied to its source. The ports are labelled in the top cell on met3 and met4, with the enables on their
 own branches.
 
 ![Drawn sink array](layout_sink_array.png)

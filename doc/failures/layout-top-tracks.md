@@ -1,10 +1,12 @@
-# Layout: top tracks ahead of the Kelvin taps
+# Layout: force wiring between the Kelvin taps and the units
 
 ## What failed
-The top tracks of bits 5 to 7 carry the force current from the spine at the ring's right edge along each row to the units' top heads. The Kelvin line of each bit leaves from the far left end of one of these tracks. An estimate from the script's geometry (0.125 Ω/sq for met2, 80 µA a unit) put the Kelvin tap 102, 128 and 134 µV below the mean of the units' top voltages for bits 5, 6 and 7. These bits are therefore 0.051%, 0.064% and 0.067% heavy, and the extracted netlist shows none of it, because the tracks are unmarked. Bit 4 has one unit in each outer row, on tracks of the same length, and bits 0 to 3 have one top head each, so their taps see no such error.
+The units of bits 4 to 7 sit in the two outer rows. Each bit's force current came up its top spine beside the ring, fed the first row's top track on the way, went on up to the top row's track, and ran along each track to the units' top heads. The Kelvin line left from the far left end of the first row's track. An estimate from the script's geometry (0.125 Ω/sq for met2, 0.047 Ω/sq for met3, 80 µA a unit) put the top row's units 0.6 to 1.3 mV below the tap, through the spine between the rows, and every unit a further 0.1 to 0.4 mV away along its track. Bits 4 to 7 came out 0.16%, 0.26%, 0.25% and 0.25% light. None of this was in the extracted netlist, because the tracks and spines are unmarked. The design review's figure (0.07% heavy for bits 6 and 7) counted the tracks but not the spine.
 
 ## Cause
-A track shared by several units along its length has no point at the mean of their top voltages where a Kelvin line could be attached. The same track cannot be drawn as one marked resistor either.
+A force path shared by several units has no point at the mean of their top voltages, and a spine or track that carries current to several units along its length cannot be one marked resistor.
 
 ## Fix
-Not done yet. The planned fix averages the Kelvin point. A small res_high_po resistor, the same for every unit, joins each unit's top head to a Kelvin track of its bit, and the OTA senses that track. No net current leaves the track, so it settles at the mean of the top voltages, and the branch current then equals n times the Kelvin voltage over the unit resistance, whatever the force tracks drop.
+Each unit of bits 4 to 7 now feeds its bit's Kelvin net through a res_high_po of its own (0.69 × 1 µm, about 1 kΩ), drawn above its top head, with a Kelvin track of its own in each band. No current leaves the Kelvin net, so it settles at the mean of the unit tops. The branch current is then n times that voltage over the unit resistance, whatever the force wiring drops, and the OTA regulates it. The resistors of a bit in parallel put at most 0.5 kΩ (bit 4) in series with the OTA's input. Bits 0 to 3 have one top head each and keep their tap at it. tests/test_layout.py checks that every bit with several units has one Kelvin resistor a unit, all alike.
+
+The force wiring itself is still unmarked. It now lies outside the loop's accuracy, so the extracted netlist, in which the unit tops of a bit are one node, gives the same branch current as the drawn wiring to first order.
