@@ -9,4 +9,6 @@ A force path shared by several units has no point at the mean of their top volta
 ## Fix
 Each unit of bits 4 to 7 now feeds its bit's Kelvin net through a res_high_po of its own (0.69 × 1 µm, about 1 kΩ), drawn above its top head, with a Kelvin track of its own in each band. No current leaves the Kelvin net, so it settles at the mean of the unit tops. The branch current is then n times that voltage over the unit resistance, whatever the force wiring drops, and the OTA regulates it. The resistors of a bit in parallel put at most 0.5 kΩ (bit 4) in series with the OTA's input. Bits 0 to 3 have one top head each and keep their tap at it. tests/test_layout.py checks that every bit with several units has one Kelvin resistor a unit, all alike.
 
+A hand deck of bit 7's estimated wiring (16 units of 2.5 kΩ with their 0.915 Ω lanes, the tracks and the spine between the rows, an ideal regulator on the Kelvin net) gave 0.239% less than the ideal current with the old tap and 0.0002% less with the averaged one. The deck was not committed.
+
 The force wiring itself is still unmarked. It now lies outside the loop's accuracy, so the extracted netlist, in which the unit tops of a bit are one node, gives the same branch current as the drawn wiring to first order.
