@@ -312,13 +312,18 @@ others from its extracted layout.
      - Only the marked straps of the drawn array are resistors in the extracted netlist; the bottom tracks and
        spines between each sense resistor and its strap (0.09 to 0.45 Ohm at the MSB's scale) are not.
      - Extracted DNL omits a known error
-     - Not built. With every current-carrying track of today's geometry under a marker, a 90 to 250 um met3 spine
-       adds 0.3 to 6 Ohm at the MSB against its 0.15 Ohm. The path needs a new return layout: each parallel unit
-       returning to the star point through its own marked strap of one resistance (at most 2.4 Ohm, about 51
-       squares of met3), the series bits 2, 1 and 0 through 2, 4 and 8 times that, about 31 tracks in met3 and
-       met4.
-     - ``signoff/pending`` row ``review:R4-2``. The strap test of R4-18 judges the new tracks unchanged once they
-       are marked.
+     - Each of the 31 parallel units, and the last unit of each series chain, returns to the star bar through a
+       marked lane of its own (0.92 Ohm at its electrical width, the kit narrowing metal resistors by 0.025 to
+       0.039 um), so R x 2^k is equal by construction and the MSB's path is 57 mOhm. The series chains of bits 0
+       to 2 sit as serpentines in the middle row, which removes 25 to 157 Ohm of unmarked links. The force
+       current of bits 4 to 7 climbed a spine past the Kelvin tap, about 0.16 to 0.26% light; each unit's top now
+       reaches its OTA input through an equal 1 kOhm res_high_po, so the tap is the mean of the unit tops and
+       carries no current. The star bar, the via stacks and the force wiring stay unmarked (star bar about 50 to
+       80 uV at full scale, estimated from the geometry). Extracted at tt, commit af1f16f: largest branch error
+       0.016%, DNL -0.0024 LSB.
+     - ``tests/test_layout.py`` sums each bit's whole path from the units' top to ``vss_sense`` from the extracted
+       netlist, checks one lane a unit and one Kelvin resistor a unit; the planted fault narrows the MSB's
+       top-row lanes and is caught as OVER.
    * - R4-3
      - The array had one vss port, and the reference string returned to vss elsewhere, so 0.1 Ohm of shared
        return moved vref_sink by 0.26 mV at full scale.

@@ -33,7 +33,7 @@ through its vss lead does not move vref_sink.
                 -> supply_ok -> control reset
 ```
 
-The sink array is drawn (`layout/sink_array.py`, 1986 x 281 um, 558 transistors in its extracted netlist) and
+The sink array is drawn (`layout/sink_array.py`, 1945 x 281 um, 552 transistors in its extracted netlist) and
 every bench that holds it simulates its extracted netlist. The other blocks are schematics.
 
 ![Drawn sink array](doc/layout_sink_array.png)
@@ -96,8 +96,8 @@ array's `SIGNOFF PASS`, and the crossings' `SIGNOFF OPEN` (its row `sink_oversho
 | Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration; 2.545 mA the worst) | 2.4225 to 2.6775 mA | met | met | met | |
 
 The drawn sink array passes KLayout's and Magic's DRC with no marker and matches its schematic in LVS; density and
-antenna rules were not run. The four planted faults were caught: the MSB's bottom strap narrowed to 0.68 um in the
-layout and its schematic line (the sense-path test, which reads the metal resistors of the extracted netlist), the
+antenna rules were not run. The four planted faults were caught: the MSB's eight top-row return lanes drawn 0.8 um wide
+instead of 2.08 um in the layout and its schematic lines (the sense-path test, which reads the metal resistors of the extracted netlist), the
 avdd pull-up of `hold_vh` left out of the supply monitor (`monitor_avdd_threshold`), one unit left out of the source
 copy's degeneration string (`reference_ratio`), and the comparator's sense inverted for trim bit 2 in the SAR
 (`logic_bench`). The supply benches recalibrate twice in `dropout` and count no harness error, and no calibration
