@@ -11,12 +11,14 @@ LAYERS = {
     "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "met1res": (68, 13), "met1pin": (68, 5), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3res": (70, 13), "met3pin": (70, 5),
-    "via3": (70, 44), "met4": (71, 20), "met4pin": (71, 5), "capm": (89, 44),
+    "via3": (70, 44), "met4": (71, 20), "met4res": (71, 13), "met4pin": (71, 5), "capm": (89, 44),
     "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
 }
 
-# sheet resistance at res_typical, Ohm/sq (sky130_fd_pr__res_generic_m1, _m3)
-SHEET = {"met1": 0.125, "met3": 0.047}
+# sheet resistance at res_typical, Ohm/sq (sky130_fd_pr__res_generic_m1, _m3, _m4)
+SHEET = {"met1": 0.125, "met3": 0.047, "met4": 0.047}
+# electrical width short of the drawn one, um (the kit's m1_dw, m3_dw, m4_dw)
+NARROW = {"met1": 0.039, "met3": 0.025, "met4": 0.025}
 
 METALS = ["li", "met1", "met2", "met3", "met4"]
 # cut layer above each metal: name, size, spacing, inset from the stack's edge
@@ -87,14 +89,13 @@ def ring(cell, layer, implant, x1, y1, x2, y2, width, metal_sides=""):
 
 
 # metal resistor, marker over the whole width and no via under it
-def strap(cell, name, metal, x1, y1, x2, y2, along="x", budget=None, segments=1):
+def strap(cell, name, metal, x1, y1, x2, y2, along="x", budget=None):
     rect(cell, metal, x1, y1, x2, y2)
     rect(cell, metal + "res", x1, y1, x2, y2)
     length, width = (abs(x2 - x1), abs(y2 - y1)) if along == "x" else (abs(y2 - y1), abs(x2 - x1))
-    ohms = SHEET[metal] * length / width
-    if name is not None:
-        STRAPS.append({"name": name, "metal": metal, "w": round(width, 3), "l": round(length * segments, 3),
-                       "ohms": ohms * segments, "budget": budget, "segments": segments})
+    ohms = SHEET[metal] * length / (width - NARROW.get(metal, 0.0))
+    STRAPS.append({"name": name, "metal": metal, "w": round(width, 3), "l": round(length, 3), "ohms": ohms,
+                   "budget": budget})
     return ohms
 
 
@@ -247,6 +248,21 @@ def sense_row(cell, x, y, units):
     return heads[1:-1], [heads[0], heads[-1]], right
 
 
+# res_high_po 0.69 x 1 Kelvin resistor; heads return their met1 boxes
+def kelvin_resistor(cell, x, y):
+    head = 2.08
+    top = y + KELVIN_L + 2 * head
+    rect(cell, "poly", x, y, x + KELVIN_W, top)
+    rect(cell, "polyres", x, y + head, x + KELVIN_W, top - head)
+    heads = []
+    for low, high in ((y, y + head), (top - head, top)):
+        rect(cell, "licon", x + 0.25, max(low, y + 0.08), x + 0.44, min(high, top - 0.08))
+        rect(cell, "li", x, low, x + KELVIN_W, high)
+        cuts(cell, "mcon", x + 0.09, low + 0.09, x + KELVIN_W - 0.09, high - 0.09, 0.17, 0.19)
+        heads.append(rect(cell, "met1", x + 0.05, low + 0.03, x + KELVIN_W - 0.05, high - 0.03))
+    return heads
+
+
 # widest pass finger; the pocket's tap ring on all four sides keeps every diffusion within latch-up distance
 PASS_FINGER = 32.0
 
@@ -290,28 +306,31 @@ def mim_pad(cell, x, y, side):
 PAD_SIDE = {7: 39.10, 6: 38.05, 5: 39.10, 4: 37.47, 3: 37.71, 2: 37.83, 1: 37.89, 0: 37.92}
 
 # sense rows, bit of every unit left to right; each row is mirrored about its centre unit
-HALF_ROWS = ([7, 6, 7, 0, 7, 5, 7], [6, 0, 4, 2, 1, 0, 6], [7, 6, 7, 0, 7, 5, 7])
-CENTRES = (1, 3, 1)
-ROWS = [half + [centre] + half[::-1] for half, centre in zip(HALF_ROWS, CENTRES)]
+# sense rows, bit of every unit left to right; the outer rows are mirrored about their centre unit, and the middle
+# row holds the series chains of bits 0 to 2 as serpentines of adjacent units around bit 3
+OUTER_HALF = [7, 6, 7, 5, 7, 6, 7]
+ROWS = [OUTER_HALF + [4] + OUTER_HALF[::-1], [1, 1, 1, 1, 0, 0, 0, 3, 0, 0, 0, 0, 0, 2, 2],
+        OUTER_HALF + [4] + OUTER_HALF[::-1]]
 
 GLOBAL_NETS = ["vss", "avdd", "vref_sink", "pbias", "cal_sel", "cal_sel_b", "hold_vh"]
 BRANCH_GAP = 4.0
 STAR_TIE = 4.0
+STAR_BAR = 5.0
+
+# return lane metal per row: the first row's lanes rise to the star bar, the others fall to it
+LANE_METAL = ("met3", "met1", "met4")
+# widest lane of the outer rows; the longest of them sets the resistance of every lane
+LANE_WIDEST = 2.4
+# Kelvin resistor of each unit of bits 4 to 7, above its top head, and the strip it takes
+KELVIN_W, KELVIN_L = 0.69, 1.0
+KELVIN_STRIP = 0.6 + KELVIN_L + 2 * 2.08
+# the middle row's met1 lanes, long enough for bit 0's chain lane to stay above met1's least width
+MIDDLE_LANE = 11.0
 
 
 def budget(bit):
     """Strap budget: 0.1 % of the branch's sense resistance, 0.15 Ohm at the MSB."""
     return 0.15 * 2 ** (7 - bit)
-
-
-def bottom_strap(bit):
-    """met3 width, total length and segment count with R x 2^k equal to the MSB's 6 x 18 um strap."""
-    width = max(6.0 / 2 ** (7 - bit), 0.3)
-    length = snap(0.141 * 2 ** (7 - bit) * width / SHEET["met3"])
-    segments = 1
-    while length / segments > 30.0:
-        segments += 2
-    return width, length, segments
 
 
 def top_strap(bit):
@@ -686,28 +705,41 @@ def sense_array(cell, x0, y0, levels):
     for r, row in enumerate(ROWS):
         for c, bit in enumerate(row):
             members[bit].append((r, c))
-    heads = {}
+
+    # name each head's net; a unit that ends its branch gets a return lane instead of a bottom track
+    heads, lanes, joins = {}, {}, []
     for bit, units in members.items():
+        if bit >= 3:
+            for unit in units:
+                heads[unit] = (f"top{bit}", None)
+                lanes[unit] = (bit, 1)
+            continue
+        # run each chain from a bottom head, turning at every unit; the next unit is entered on the same side
+        entry = 1
         for i, unit in enumerate(units):
-            series = bit < 3
-            upper = f"top{bit}" if not series or i == 0 else f"sense{bit}_{i}"
-            lower = f"bottom{bit}" if not series or i == len(units) - 1 else f"sense{bit}_{i + 1}"
-            heads[unit] = (upper, lower)
+            inlet = f"top{bit}" if i == 0 else f"sense{bit}_{i}"
+            outlet = f"sense{bit}_{i + 1}" if i < len(units) - 1 else None
+            heads[unit] = (outlet, inlet) if entry == 1 else (inlet, outlet)
+            if outlet is not None:
+                joins.append((unit, units[i + 1], 1 - entry))
+            entry = 1 - entry
+        assert entry == 1, f"bit {bit}: a chain must end on a bottom head"
+        lanes[units[-1]] = (bit, len(units))
 
     def band_nets(r, index):
         counts = {}
         for c in range(len(ROWS[r])):
             net = heads[(r, c)][index]
-            counts[net] = counts.get(net, 0) + 1
-        # bottom tracks are outside the Kelvin point, so they get twice the width per unit
-        widths = {net: snap(1.2 * max(n, 2) if net.startswith("bottom") else max(0.5, 0.6 * n))
-                  for net, n in counts.items()}
-        widths["bottom7"] = widths.get("bottom7") and 8.0
-        return sorted(((net, w) for net, w in widths.items() if w), key=lambda item: -item[1])
+            if net is not None and net.startswith("top"):
+                counts[net] = counts.get(net, 0) + 1
+        widths = {net: snap(max(0.5, 0.6 * n)) for net, n in counts.items()}
+        if index == 0:
+            widths.update({f"kelvin{bit}": 0.5 for bit in set(ROWS[r]) if bit >= 4})
+        return sorted(widths.items(), key=lambda item: -item[1])
 
-    # stack rows and their bands
+    # stack rows and their bands, the star bar between the first and the second row
     track_boxes, y, x_row = {}, y0 + 2.0, x0 + 2.0
-    row_y = []
+    row_y, unit_heads = [], {}
     for r in range(len(ROWS)):
         bands = []
         for index in (1, 0):
@@ -715,49 +747,105 @@ def sense_array(cell, x0, y0, levels):
             height = sum(w for _, w in band) + 0.6 * len(band)
             bands.append((index, band, height))
         y_unit = y + bands[0][2] + 1.0
+        if r == 1:
+            y_unit = max(y_unit, bar[1] + MIDDLE_LANE - 0.06)
         row_y.append(y_unit)
         active, dummies, right = sense_row(cell, x_row, y_unit, len(ROWS[r]))
         for lower_head, upper_head in dummies:
             for head in (lower_head, upper_head):
                 side = x0 + 0.5 if head.left < x_row + 1 else right + 1.5
                 rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
+        for c, pair in enumerate(active):
+            unit_heads[(r, c)] = pair
+        # take each top head of bits 4 to 7 through a Kelvin resistor of its own to the bit's Kelvin track;
+        # the force drop keeps to the column's left, the resistor to its right
+        strip = KELVIN_STRIP if any(bit >= 4 for bit in ROWS[r]) else 0.0
+        drops = {}
+        for c, (lower_head, upper_head) in enumerate(active):
+            bit = ROWS[r][c]
+            for index, head, near in ((0, upper_head, upper_head.top), (1, lower_head, lower_head.bottom)):
+                net = heads[(r, c)][index]
+                if net is None or not net.startswith("top"):
+                    continue
+                if index == 0 and bit >= 4:
+                    x_kelvin = head.left + 1.98
+                    low, high = kelvin_resistor(cell, x_kelvin, y_unit + 24.74 + 0.6)
+                    rect(cell, "met1", low.left, head.top - 0.5, low.right, low.top)
+                    drops[(c, index)] = [(net, head.left, head.left + 1.48, near),
+                                         (f"kelvin{bit}", high.left, high.right, high.top)]
+                else:
+                    drops[(c, index)] = [(net, head.left, head.right, near)]
+        if strip:
+            rect(cell, "rpm", x_row - 0.2, y_unit + 24.0, right + 0.2, y_unit + 24.74 + strip + 0.2)
+            rect(cell, "psdm", x_row - 0.11, y_unit + 24.0, right + 0.11, y_unit + 24.74 + strip + 0.11)
+            rect(cell, "npc", x_row - 0.095, y_unit + 24.0, right + 0.095, y_unit + 24.74 + strip + 0.095)
+
         for index, band, height in bands:
-            level = y_unit - 1.0 if index == 1 else y_unit + 24.74 + 1.0
+            level = y_unit - 1.0 if index == 1 else y_unit + 24.74 + strip + 1.0
             direction = -1 if index == 1 else 1
             for net, width in band:
                 box = (level, level + direction * width)
                 track_boxes.setdefault(net, []).append((min(box), max(box), []))
-                for c, (lower_head, upper_head) in enumerate(active):
-                    if heads[(r, c)][index] != net:
-                        continue
-                    head = upper_head if index == 0 else lower_head
-                    far = max(box) if index == 0 else min(box)
-                    near = head.top if index == 0 else head.bottom
-                    rect(cell, "met1", head.left, near, head.right, far)
-                    cuts(cell, "via1", head.left + 0.1, min(box) + 0.1, head.right - 0.1, max(box) - 0.1, 0.15, 0.17)
-                    track_boxes[net][-1][2].append(head.left)
+                for c in range(len(active)):
+                    for drop_net, x1, x2, near in drops.get((c, index), []):
+                        if drop_net != net:
+                            continue
+                        far = max(box) if index == 0 else min(box)
+                        rect(cell, "met1", x1, near, x2, far)
+                        cuts(cell, "via1", x1 + 0.1, min(box) + 0.1, x2 - 0.1, max(box) - 0.1, 0.15, 0.17)
+                        track_boxes[net][-1][2].append(x1)
                 level += direction * (width + 0.6)
-        y = y_unit + 24.74 + bands[1][2] + 2.0
+        y = y_unit + 24.74 + strip + bands[1][2] + 2.0
+        if r == 0:
+            bar = (y, y + STAR_BAR)
+            y += STAR_BAR + 1.5
     ring_box = (x0, y0, x_row + 17 * pitch - 0.21 + 2.0, y + 0.5)
     ring(cell, "tap", "psdm", *ring_box, 0.5, metal_sides="lrtb")
 
-    # place spines: bottoms and their straps, forces, series nodes on the right, Kelvin taps on the left
+    # draw the star bar in met3 and met4 across the rows
+    stack(cell, "met3", "met4", x_row, bar[0], x_row + 17 * pitch - 0.21, bar[1])
+    x_star = x_row + 8 * pitch + 1.425
+    label(cell, "met4", "vss_sense", x_star, (bar[0] + bar[1]) / 2)
+
+    # join chain neighbours head to head, across the gap when adjacent, else by a met3 link over the heads
+    links = {bit: 0.0 for bit in range(3)}
+    for a, b, side in joins:
+        first, second = sorted((unit_heads[a][1 - side], unit_heads[b][1 - side]), key=lambda head: head.left)
+        if abs(a[1] - b[1]) == 1:
+            rect(cell, "met1", first.right, first.bottom, second.left, first.top)
+            continue
+        for head in (first, second):
+            stack(cell, "met1", "met3", head.left + 0.05, head.bottom, head.right - 0.05, head.top)
+        bit = ROWS[a[0]][a[1]]
+        links[bit] += strap(cell, f"link{bit}", "met3", first.right - 0.05, first.bottom, second.left + 0.05, first.top)
+
+    # size every lane to one resistance per unit, set by the longest lane at its widest; a chain's lane takes
+    # the share of all its units less its links
+    spans = {0: (row_y[0] + 2.06, bar[0]), 1: (bar[1], row_y[1] + 0.06), 2: (bar[1], row_y[2] + 0.06)}
+    unit_ohms = SHEET["met4"] * max(spans[r][1] - spans[r][0] for r in (0, 2)) / (LANE_WIDEST - NARROW["met4"])
+    for (r, c), (bit, share) in sorted(lanes.items()):
+        head, metal = unit_heads[(r, c)][0], LANE_METAL[r]
+        low, high = spans[r]
+        ohms = share * unit_ohms - links.get(bit, 0.0)
+        width = round((SHEET[metal] * (high - low) / ohms + NARROW[metal]) / 0.01) * 0.01
+        assert (0.14 if metal == "met1" else 0.3) <= width <= LANE_WIDEST, (r, c, width)
+        centre = (head.left + head.right) / 2
+        # land met1 lanes on the bar, lift the others off their heads; stacks stay 0.35 apart for met3
+        if r == 1:
+            pad = max(width, 0.8)
+            stack(cell, "met1", "met3", centre - pad / 2, bar[1] - 1.4, centre + pad / 2, bar[1])
+        else:
+            stack(cell, "met1", metal, head.left + 0.05, head.bottom, head.right - 0.05, head.top)
+        strap(cell, f"return{bit}", metal, centre - width / 2, low, centre + width / 2, high, along="y",
+              budget=budget(3) if share == 1 else budget(bit))
+
+    # place spines: forces on the right, Kelvin taps on the left
     x = ring_box[2] + 1.0
     spines = {}
-    for bit in range(7, -1, -1):
-        width, length, segments = bottom_strap(bit)
-        footprint = max(width, 0.5) if segments == 1 else segments * (width + 0.6) - 0.6
-        spines[f"bottom{bit}"] = (x, x + max(2 * width, 0.5))
-        x += max(footprint, 2 * width) + 0.6
-    bottom_right = x - 0.6
     for bit in range(7, -1, -1):
         width = {7: 2.0, 6: 1.0}.get(bit, 0.5)
         spines[f"top{bit}"] = (x, x + width)
         x += width + 0.6
-    for net in sorted(track_boxes):
-        if net.startswith("sense"):
-            spines[net] = (x, x + 0.5)
-            x += 1.1
     right = x
     x = x0 - 1.0
     kelvin = {}
@@ -766,81 +854,55 @@ def sense_array(cell, x0, y0, levels):
         x -= 1.1
     left = x
 
-    # tap each resistor top once, on the track nearest the array's centre, so the Kelvin line carries no current
-    centre = (y0 + y) / 2
-    taps = {bit: min(track_boxes[f"top{bit}"], key=lambda box: abs(box[0] + box[1] - 2 * centre)) for bit in kelvin}
+    # tap bits 0 to 3 on their one top track at the head's end, where the Kelvin line carries no current;
+    # bits 4 to 7 join all their Kelvin tracks
+    taps = {bit: track_boxes[f"kelvin{bit}" if bit >= 4 else f"top{bit}"] for bit in kelvin}
+    assert all(len(taps[bit]) == 1 for bit in range(4)), "bits 0 to 3 need one top head each"
 
     # draw tracks and join them to their spines
     for net, boxes in track_boxes.items():
-        sx1, sx2 = spines[net]
         for box in boxes:
             y1, y2, lefts = box
-            if net == "bottom7":
-                stack(cell, "met2", "met3", min(lefts), y1, sx2, y2)
+            if net.startswith("kelvin"):
+                kx1, kx2 = kelvin[int(net[6:])]
+                rect(cell, "met2", kx1, y1, max(lefts) + KELVIN_W - 0.1, y2)
+                stack(cell, "met2", "met3", kx1, y1, kx2, y2)
                 continue
+            sx1, sx2 = spines[net]
             rect(cell, "met2", min(lefts), y1, sx2, y2)
             stack(cell, "met2", "met3", sx1, y1, sx2, y2)
-            if net.startswith("top") and box is taps[int(net[3:])]:
+            if int(net[3:]) < 4:
                 kx1, kx2 = kelvin[int(net[3:])]
                 rect(cell, "met2", kx1, y1, min(lefts), y2)
                 stack(cell, "met2", "met3", kx1, y1, kx2, y2)
 
-    # draw spines, the bottoms down into their straps, the rest down to their tracks
-    star_y = levels["star"]
-    strap_top = star_y + 3.0 + 31.2
+    # draw spines down to their force tracks
     for net, (sx1, sx2) in spines.items():
         ys = [y for box in track_boxes[net] for y in box[:2]]
-        if net.startswith("bottom"):
-            rect(cell, "met3", sx1, strap_top, sx2, max(ys))
-        elif net.startswith("top"):
-            y1, y2 = levels[f"force{net[3:]}"]
-            rect(cell, "met3", sx1, y1, sx2, max(ys))
-            stack(cell, "met2", "met3", sx1, y1, sx2, y2)
-        else:
-            rect(cell, "met3", sx1, min(ys), sx2, max(ys))
+        y1, y2 = levels[f"force{net[3:]}"]
+        rect(cell, "met3", sx1, y1, sx2, max(ys))
+        stack(cell, "met2", "met3", sx1, y1, sx2, y2)
     for bit, (kx1, kx2) in kelvin.items():
         y1, y2 = levels[f"kelvin{bit}"]
-        rect(cell, "met3", kx1, y1, kx2, taps[bit][1])
+        rect(cell, "met3", kx1, y1, kx2, max(box[1] for box in taps[bit]))
         stack(cell, "met2", "met3", kx1, y1, kx2, y2)
 
-    # fold each bottom strap into odd segments that end on the star bar
-    star = rect(cell, "met3", spines["bottom7"][0], star_y, bottom_right, star_y + 3.0)
-    for bit in range(7, -1, -1):
-        width, length, segments = bottom_strap(bit)
-        sx = spines[f"bottom{bit}"][0]
-        if segments == 1:
-            rect(cell, "met3", sx, star_y + 3.0 + length, sx + max(2 * width, 0.5), strap_top)
-            strap(cell, f"bottom{bit}", "met3", sx, star_y + 3.0, sx + width, star_y + 3.0 + length, along="y",
-                  budget=budget(bit))
-            continue
-        piece = snap(length / segments)
-        low = star_y + 4.2
-        high = low + piece
-        rect(cell, "met3", sx, high, sx + 0.5, strap_top)
-        for k in range(segments):
-            xs = sx + k * (width + 0.6)
-            strap(cell, f"bottom{bit}" if k == 0 else None, "met3", xs, low, xs + width, high, along="y",
-                  budget=budget(bit), segments=segments)
-            if k < segments - 1:
-                jog = (low - 0.5, low) if k % 2 == 0 else (high, high + 0.5)
-                rect(cell, "met3", xs, jog[0], xs + 2 * width + 0.6, jog[1])
-        rect(cell, "met3", xs, star_y + 3.0, xs + width, low)
-    x_star = (star.left + star.right) / 2
-    label(cell, "met3", "vss_sense", x_star, star_y + 1.5)
-
-    # tie the star bar to the vss track through a marked strap, so vss_sense stays a port of its own
+    # tie the star bar down the array's centre to the vss track through a marked strap,
+    # so vss_sense stays a port of its own
+    star_y = levels["star"]
     y1, y2 = levels["vss"]
+    rect(cell, "met4", x_star - STAR_TIE, star_y, x_star + STAR_TIE, bar[0])
+    stack(cell, "met3", "met4", x_star - STAR_TIE / 2, star_y, x_star + STAR_TIE / 2, star_y + 3.0)
     stack(cell, "met2", "met3", x_star - STAR_TIE / 2, y1, x_star + STAR_TIE / 2, y2)
     strap(cell, "star", "met3", x_star - STAR_TIE / 2, y2, x_star + STAR_TIE / 2, star_y, along="y")
 
-    # tie the ring to the vss track
-    x_tie = (ring_box[0] + ring_box[2]) / 2
+    # tie the ring to the vss track beside the star tie
+    x_tie = ring_box[0] + 4.0
     stack(cell, "met1", "met3", x_tie - 1.0, ring_box[1], x_tie + 1.0, ring_box[1] + 0.5)
     rect(cell, "met3", x_tie - 1.0, y1, x_tie + 1.0, ring_box[1] + 0.5)
     stack(cell, "met2", "met3", x_tie - 1.0, y1, x_tie + 1.0, y2)
     label(cell, "met3", "vss", x_tie, (y2 + ring_box[1]) / 2)
-    return {"left": left, "right": right, "kelvin": kelvin, "spines": spines, "ring": ring_box, "tracks": track_boxes,
-            "ties": (star.left, star.right)}
+    return {"left": left, "right": right, "kelvin": kelvin, "spines": spines, "ring": ring_box, "tracks": track_boxes}
 
 
 def sink_array(layout):
@@ -881,7 +943,7 @@ def sink_array(layout):
     extent = sense_array(probe.create_cell("probe"), 0.0, 0.0, levels)
     del STRAPS[drawn:]
     x_array = snap(first - 10.0 - extent["right"])
-    array = sense_array(cell, x_array, bus_top + 37.0, levels)
+    array = sense_array(cell, x_array, bus_top + 8.0, levels)
 
     # join the branches' shared tracks, buses and exits
     tracks = placed[7][1]["tracks"]
@@ -923,13 +985,14 @@ def sink_array(layout):
 
 def report():
     """Print each strap's resistance from its own geometry; tests/test_layout.py judges the extracted paths."""
+    lines = {}
     for entry in STRAPS:
         line = f"strap {entry['name']:10s} {entry['metal']} w={entry['w']:g} l={entry['l']:g} R={entry['ohms']:.4f} Ohm"
         if entry["budget"] is not None:
             line += f", budget {entry['budget']:.3f} Ohm"
-        if entry["segments"] > 1:
-            line += f", in {entry['segments']} segments"
-        print(line)
+        lines[line] = lines.get(line, 0) + 1
+    for line, count in lines.items():
+        print(line + (f", {count} alike" if count > 1 else ""))
 
 
 # render a small picture of the array from its GDS
