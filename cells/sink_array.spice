@@ -31,14 +31,13 @@ Xdummy_last vss sink_dummy
 
 * bit 7
 * Bits 5 to 7 use the folded-cascode OTA for offset. Its internal poles sit nearer
-* the crossover than the symmetrical OTA's, so their pads are about 40% larger in
-* area, which brings their loops down to about 1.9 MHz (45 deg of margin before).
-* Bit 7's pad matches bit 5's: its gate slews more slowly into the OTA's recovery at
-* the slow crossings with avdd 3.6 V, where code 128 overshot most.
+* the crossover than the symmetrical OTA's, so their pads are larger than the other
+* bits'. They are also sized so the sink's on edge, which these bits set, stays
+* near the source's at every corner.
 Xota7 avdd vss vref_sink top7 drive7 pbias ota_sink_folded
 Xbranch7 avdd vss en_b7 cal_sel cal_sel_b hold_vh drive7
 + gate_out7 pass_gate_out7 gate_cal7 pass_gate_cal7 isink cal head7
-+ sink_branch w_pass=256 pad=39.10 top_w=10 top_l=8
++ sink_branch w_pass=256 pad=44.60 top_w=10 top_l=8
 * sense resistor, 20 kOhm / 128, 16 units in parallel
 Xunit7_0 head7 bottom7_0 vss sink_unit
 XRkelvin7_0 head7 top7 vss sky130_fd_pr__res_high_po w=0.69 l=1
@@ -93,7 +92,7 @@ Rreturn7_15 bottom7_15 vss_sense sky130_fd_pr__res_generic_m4 w=2.08 l=39.94
 Xota6 avdd vss vref_sink top6 drive6 pbias ota_sink_folded
 Xbranch6 avdd vss en_b6 cal_sel cal_sel_b hold_vh drive6
 + gate_out6 pass_gate_out6 gate_cal6 pass_gate_cal6 isink cal head6
-+ sink_branch w_pass=128 pad=38.05 top_w=5 top_l=8
++ sink_branch w_pass=128 pad=43.40 top_w=5 top_l=8
 * sense resistor, 20 kOhm / 64, 8 units in parallel
 Xunit6_0 head6 bottom6_0 vss sink_unit
 XRkelvin6_0 head6 top6 vss sky130_fd_pr__res_high_po w=0.69 l=1
@@ -124,7 +123,7 @@ Rreturn6_7 bottom6_7 vss_sense sky130_fd_pr__res_generic_m4 w=2.08 l=39.94
 Xota5 avdd vss vref_sink top5 drive5 pbias ota_sink_folded
 Xbranch5 avdd vss en_b5 cal_sel cal_sel_b hold_vh drive5
 + gate_out5 pass_gate_out5 gate_cal5 pass_gate_cal5 isink cal head5
-+ sink_branch w_pass=64 pad=39.10 top_w=2.5 top_l=8
++ sink_branch w_pass=64 pad=44.60 top_w=2.5 top_l=8
 * sense resistor, 20 kOhm / 32, 4 units in parallel
 Xunit5_0 head5 bottom5_0 vss sink_unit
 XRkelvin5_0 head5 top5 vss sky130_fd_pr__res_high_po w=0.69 l=1

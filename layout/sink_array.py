@@ -303,7 +303,7 @@ def mim_pad(cell, x, y, side):
 
 
 # MIM pad side per bit, as in the schematic
-PAD_SIDE = {7: 39.10, 6: 38.05, 5: 39.10, 4: 37.47, 3: 37.71, 2: 37.83, 1: 37.89, 0: 37.92}
+PAD_SIDE = {7: 44.60, 6: 43.40, 5: 44.60, 4: 37.47, 3: 37.71, 2: 37.83, 1: 37.89, 0: 37.92}
 
 # sense rows, bit of every unit left to right; each row is mirrored about its centre unit
 # sense rows, bit of every unit left to right; the outer rows are mirrored about their centre unit, and the middle

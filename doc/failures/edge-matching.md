@@ -16,3 +16,6 @@ The pads of bits 5 to 7 were enlarged about 40% in area so that their loops keep
 
 ## Fix
 The source loops of bits 5 to 7 needed wider pads for their own margin (source-folded-margin.md), which slowed the source gates by about as much, and the long, narrow fold clamps of the sink let its folded OTAs slew sooner. With both, the edges are 29 ns apart at tt, 47 ns at ss_cold and 21 ns at ff_hot, and the full-scale balance is 0.067%, 0.14% and 0.053% (`signoff sim signoff/initbalancedac.toml system` at each corner, 2026-12-23). The mismatch samples were not run again after the fix.
+
+## Again after the mirror clamp went
+Removing the folded sink OTA's mirror clamp (sink-mirror-clamp-hot-low.md) let the sink's gates slew sooner, and at ss_cold the sink reached half of full scale in 406 ns against the source's 541 ns, 135 ns apart, with 73 ns at tt and 27 ns at ff_hot (`signoff sim signoff/initbalancedac.toml system --samples 0`, commit 1be5ebc). The pads of bits 5 to 7 grew from 39.10, 38.05 and 39.10 um a side to 44.60, 43.40 and 44.60 um, in the schematic and in the layout script. The edges are now 14, 28 and 48 ns apart at tt, ss_cold and ff_hot (the sink trailing at tt and ff_hot), and the full-scale balance is 0.184%, 0.186% and 0.036%. Sink settling on grew from 0.49 to 0.66 us at tt (0.73 us at ss_cold, against 1.5 us), and the array grew from 545 801 to 565 854 um2.
