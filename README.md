@@ -33,7 +33,7 @@ through its vss lead does not move vref_sink.
                 -> supply_ok -> control reset
 ```
 
-The sink array is drawn (`layout/sink_array.py`, 1945 x 281 um, 552 transistors in its extracted netlist) and
+The sink array is drawn (`layout/sink_array.py`, 1978 x 286 um, 552 transistors in its extracted netlist) and
 every bench that holds it simulates its extracted netlist. The other blocks are schematics.
 
 ![Drawn sink array](doc/layout_sink_array.png)

@@ -263,7 +263,7 @@ the transistors' 0.050%.
 
 ## Layout
 
-The sink array with its OTAs is drawn by `layout/sink_array.py` (klayout.db) and measures 1945 x 281 um. Sense units
+The sink array with its OTAs is drawn by `layout/sink_array.py` (klayout.db) and measures 1978 x 286 um. Sense units
 are interleaved in a common-centroid pattern with dummies at the ends of each row, each OTA's input pair and loads
 are common-centroid, and each branch has Kelvin connections to the top of its resistor. The resistor bottoms return
 to one star bar, each unit through a return lane of its own. The lanes are drawn as kit metal resistors of equal
