@@ -373,6 +373,7 @@ others from its extracted layout.
        operation at avdd 3.0 V and 85 C, and the sink delivered 2.173 mA at code 255. The rerun found one more
        miss from the same clamp, the sink's code-128 overshoot with low capacitors and the highest supplies
        (5.60%). The mirror is now l = 7 um and the clamp is gone: 2.545 mA and 0.04% (extracted, commit 045e00c).
+       ``make crossings`` at 8865ddf then held all 80 rows at every crossing.
      - Rows ``sink_overshoot_cold_high`` and ``sink_full_scale_hot_low`` (main configuration, at ss_cold and
        ff_hot with the crossing's supplies) and ``source_overshoot_passive_low`` and
        ``sink_overshoot_passive_low_high_supplies`` (``signoff/crossings.toml``, whose corner the main

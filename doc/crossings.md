@@ -1,6 +1,6 @@
 # Corner crossings
 
-The typical, slow-cold and fast-hot corners move process, supplies, temperature and passives together. Each block's shortest bench was also run at the crossings that the specification's ranges allow, with `make crossings` (configuration `crossings/initbalancedac_crossings.toml`), on 2026-12-23 from 23:13 UTC at commit 00e58e2. The step benches ran with the sink array extracted. Six runs that started after 23:20 (cal_sensor_check and reference_check at ss_passive_low, and cal_sensor_check, reference_check, sink_step and source_step at ff_passive_high) simulated the working tree that became commit 7f52294, whose only circuit change moves the reference buffer's 1 Ohm strap from its feedback gate to its output.
+The typical, slow-cold and fast-hot corners move process, supplies, temperature and passives together. Each block's shortest bench was also run at the crossings that the specification's ranges allow, with `make crossings` (configuration `crossings/initbalancedac_crossings.toml`), on 2026-12-24 from 04:23 UTC at commit 8865ddf, three runs at a time. The step benches ran with the sink array extracted.
 
 | Crossing | Process | avdd, dvdd, vh | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -10,6 +10,8 @@ The typical, slow-cold and fast-hot corners move process, supplies, temperature 
 | ff_passive_high | ff | 3.6, 1.98, 5.5 V | 85 C | high |
 
 ## Results
+
+Every row held at every crossing (80 rows judged).
 
 | Row | ss_cold_high | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|
@@ -22,20 +24,20 @@ The typical, slow-cold and fast-hot corners move process, supplies, temperature 
 | half_step_current (3.104 to 3.296 uA) | 3.172 | 3.213 | 3.169 | 3.211 |
 | reference_ratio (within 2%) | 0.40 | 0.12 | 0.57 | 0.007 |
 | comparator_decisions (0) | 0 | 0 | 0 | 0 |
-| sink_settle_on, codes 1/128/255 (at most 1.5 us) | 0.54/0.50/0.49 | 0.43/1.05/1.05 | 0.48/0.60/0.61 | 0.48/0.47/0.47 |
-| sink_settle_off (at most 0.5 us) | 0.003 | 0.004 | 0.003 | 0.004 |
-| sink_overshoot, codes 1/128/255 (at most 5%) | 1.8/3.3/1.2 | 2.4/0.01/0.02 | 3.2/0.9/0.1 | 1.4/0.9/0.06 |
-| sink current at code 255 after 5 us (2.4225 to 2.6775 mA) | 2.541 | 2.173 (missed) | 2.539 | 2.542 |
+| sink_settle_on, codes 1/128/255 (at most 1.5 us) | 0.54/0.72/0.72 | 0.44/0.63/0.64 | 0.48/0.64/0.64 | 0.48/0.69/0.69 |
+| sink_settle_off (at most 0.5 us) | 0.003 | 0.004 | 0.004 | 0.004 |
+| sink_overshoot, codes 1/128/255 (at most 5%) | 1.6/0.004/0.007 | 2.2/0.003/0.008 | 2.9/0.007/0.02 | 1.2/0.002/0.005 |
+| sink current at code 255 after 5 us (2.4225 to 2.6775 mA) | 2.542 | 2.546 | 2.543 | 2.543 |
 | source_settle_on, codes 1/128/255 (at most 1.5 us) | 0.31/0.61/0.60 | 0.45/0.57/0.57 | 0.49/0.56/0.56 | 0.30/0.59/0.58 |
 | source_settle_off (at most 0.5 us) | 0.006 | 0.008 | 0.006 | 0.008 |
 | source_overshoot, codes 1/128/255 (at most 5%) | 1.6/0.8/0.3 | 0.2/0.02/0.002 | 0.6/1.1/0.6 | 0.5/0.03/0.003 |
 
-The step benches also ran the main configuration's own crossing rows at each crossing, with their supplies: the sink's code-128 overshoot with avdd 3.6 V read 3.30% at ss_cold_high, 1.40% at ff_hot_low, 0.91% at ff_passive_high and 5.60% at ss_passive_low (missed), and the sink current at code 255 with avdd 3.0 V read 2.537 to 2.539 mA at the slow crossings and 2.261 mA at ff_passive_high (missed).
+The step benches also ran the main configuration's own crossing rows at each crossing, with their supplies. The sink's code-128 overshoot with avdd 3.6 V read 0.004% at ss_cold_high, 0.010% at ff_hot_low, 0.007% at ss_passive_low and 0.002% at ff_passive_high, and the sink current at code 255 with avdd 3.0 V read 2.5415 to 2.5461 mA.
 
 ## Findings
 
-At the slow crossings the MSB's folded OTA winds up while its gate slews, and the code-128 overshoot grew with avdd on the sink (6.53%) and with low capacitors on the source (8.95%). Both MSB gate pads were enlarged (see sink-overshoot-high-avdd.md and source-overshoot-passive-low.md), which gave the figures above. The sink case with low capacitors and the highest supplies still reads 5.60%. It is kept as the row `sink_overshoot_passive_low_high_supplies` in `signoff/crossings.toml` and is listed in `signoff/pending`. The source case is kept as the row `source_overshoot_passive_low` there, and the sink case with high capacitors as `sink_overshoot_cold_high` in the main configuration.
+The first run of this record (commit 00e58e2) found the MSB's folded OTAs winding up while their gates slewed: code 128 overshot 6.53% on the sink at ss_cold_high and 8.95% on the source at ss_passive_low, which larger MSB pads mended (sink-overshoot-high-avdd.md, source-overshoot-passive-low.md). It also found the sink 15% low at ff_hot_low (2.173 mA at code 255) and its code-128 overshoot at 5.60% at ss_passive_low with the highest supplies. Both came from the folded sink OTA's mirror clamp, whose level was fixed above vss while the mirror follows avdd. The mirror is now shorter and the clamp is gone (sink-mirror-clamp-hot-low.md), and the pads of bits 5 to 7 grew so that the sink's on edge keeps pace with the source's (edge-matching.md); this run is on that circuit.
 
-At the fast-hot crossing with the low supplies the sink delivers 2.173 mA at code 255 and 1.067 mA at code 128, about 15% low. The folded OTAs' mirror clamp sits at the mirror's operating level there, so it conducts in operation and starves bit 7's OTA, whose sense node settles near 0.144 V against 0.176 V of vref_sink. The settling figure of 1.05 us at that crossing is measured against this wrong final value. The case is kept as the row `sink_full_scale_hot_low` in the main configuration and is listed in `signoff/pending`; it needs a clamp level that follows avdd.
+Each case that missed is kept as a row at its crossing: `sink_overshoot_cold_high` and `sink_full_scale_hot_low` in the main configuration (at ss_cold and ff_hot with the crossing's supplies), and `source_overshoot_passive_low` and `sink_overshoot_passive_low_high_supplies` in `signoff/crossings.toml`, whose corner the main configuration cannot reach through parameters.
 
-Every other row holds at every crossing.
+The supply monitor's hold_avdd shortfall at ss_cold_high read 0.088 V, against 0.001 to 0.002 V at the other crossings and 0.3 V allowed, and was not traced further.
