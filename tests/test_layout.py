@@ -24,27 +24,26 @@ SPREAD = 0.2
 _cache = {}
 
 
-def kit_sheets():
-    with open(KIT) as handle:
+def kit_metal_values(path, name, suffix=""):
+    """One value per metal resistor from a kit file, by a parameter name with {} for the metal."""
+    with open(path) as handle:
         text = handle.read()
-    sheets = {}
+    values = {}
     for metal in range(1, 6):
-        match = re.search(rf"\brm{metal}\s*=\s*([\d.]+)", text)
-        assert match, f"no rm{metal} in {KIT}"
-        sheets[f"sky130_fd_pr__res_generic_m{metal}"] = float(match.group(1))
-    return sheets
+        key = name.format(metal)
+        match = re.search(rf"\b{key}\s*=\s*(-?[\d.]+){suffix}", text)
+        assert match, f"no {key} in {path}"
+        values[f"sky130_fd_pr__res_generic_m{metal}"] = float(match.group(1))
+    return values
+
+
+def kit_sheets():
+    return kit_metal_values(KIT, "rm{}")
 
 
 def kit_narrowing():
     """How much narrower each metal resistor is than drawn, um, from the kit's m1_dw to m5_dw."""
-    with open(KIT_MODELS) as handle:
-        text = handle.read()
-    narrow = {}
-    for metal in range(1, 6):
-        match = re.search(rf"\bm{metal}_dw\s*=\s*(-?[\d.]+)u", text)
-        assert match, f"no m{metal}_dw in {KIT_MODELS}"
-        narrow[f"sky130_fd_pr__res_generic_m{metal}"] = -float(match.group(1))
-    return narrow
+    return {device: -value for device, value in kit_metal_values(KIT_MODELS, "m{}_dw", "u").items()}
 
 
 def extracted_netlist():
