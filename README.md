@@ -41,49 +41,49 @@ every bench that holds it simulates its extracted netlist. The other blocks are 
 ## Results
 
 The figures below come from `signoff run signoff/initbalancedac.toml`, `signoff/sink_array.toml` and
-`signoff/crossings.toml` as `.ci/run` ran them on a clean clone of commit b8c4c05 on 2026-12-24, with an empty HOME
-(34 minutes of wall time, 232 CPU minutes on 8 cores). The sink array is its extracted layout in every bench that
+`signoff/crossings.toml` as `.ci/run` ran them on a clean clone of commit dac0dcd on 2026-12-24, with an empty HOME
+(41 minutes of wall time, 298 CPU minutes on 8 cores). The sink array is its extracted layout in every bench that
 holds it; every other block is its schematic. The corners are tt (3.3 V, 37 C), ss_cold (3.0 V, -20 C, resistors and
 capacitors high) and ff_hot (3.6 V, 85 C, low), with dvdd and vh at the ends of their ranges. The mismatch column is
 the worst of five fixed-seed samples at tt. The two range rows run at ss_cold and ff_hot only, and the two crossing
-rows at the corner named with the crossing's supplies. Every binding and own row was met except the crossing row
-`sink_full_scale_hot_low`, which stands on the pending list, so the main configuration ended `SIGNOFF OPEN`, the drawn
-array's `SIGNOFF PASS`, and the crossings' `SIGNOFF OPEN` (its row `sink_overshoot_passive_low_high_supplies` read
-5.60% against 5% and stands on the pending list, and `source_overshoot_passive_low` was met).
+rows at the corner named with the crossing's supplies. Every binding and own row was met, and all three
+configurations ended `SIGNOFF PASS`. One stretch row, which gates nothing, was missed: the sink's DNL under mismatch
+read 2.47 LSB at the MSB step in the first sample (see `doc/mismatch-record.md`). The crossings' rows read 1.13%
+(`source_overshoot_passive_low`) and 0.007% (`sink_overshoot_passive_low_high_supplies`) against 5%.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch |
 |---|---|---|---|---|---|
-| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.237% | 0.004% | 0.159% |  |
-| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.034% | 0.143% | 0.024% | 0.103% |
-| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.46% | 0.64% | 0.47% | 0.87% |
-| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 30 | 30 | 30 | 29 |
+| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.184% | 0.186% | 0.036% |  |
+| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.099% | 0.026% | 0.058% | 0.098% |
+| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.40% | 0.47% | 0.44% | 1.36% |
+| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 30 | 30 | 30 | 27 |
 | Calibration done after reset release (`system.done_us`) | at most 80 us | 49.5 us | 49.5 us | 49.5 us |  |
-| Sink and source on-edge difference (`system.edge_delay_difference_ns`) | at most 100 ns | 47 ns | 18 ns | 35 ns |  |
+| Sink and source on-edge difference (`system.edge_delay_difference_ns`) | at most 100 ns | 14 ns | 28 ns | 48 ns |  |
 | Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.60 mA |  |  |  |
-| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.541 mA | 2.538 mA | 2.547 mA |  |
-| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.01 | -0.01 | -0.00 |  |
+| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.543 mA | 2.542 mA | 2.549 mA |  |
+| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.00 | -0.00 | -0.00 |  |
 | Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.01 | -0.00 | -0.06 |  |
-| Sink branch error against its weight, largest (`sink_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.020% |  |  |  |
+| Sink branch error against its weight, largest (`sink_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.016% |  |  |  |
 | Source branch error against its weight, largest (`source_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.035% |  |  |  |
-| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.007% | 0.004% | 0.164% |  |
+| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.006% | 0.003% | 0.163% |  |
 | Source compliance, five levels (`source_dc.compliance_pct`) | at most 1% | 0.16% | 0.18% | 0.20% |  |
-| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.48/0.51/0.50 us | 0.63/0.72/0.71 us | 0.41/0.41/0.41 us | |
-| Sink settling off, worst code (`sink_step.off_us`) | at most 0.5 us | 0.003 us | 0.004 us | 0.003 us |  |
-| Sink overshoot, codes 1/128/255 (`sink_step.overshoot_pct`) | at most 5% | 2.0/1.6/0.1% | 2.5/0.3/0.0% | 2.3/1.4/0.2% | |
-| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.35/0.58/0.58 us | 0.49/0.74/0.73 us | 0.26/0.47/0.46 us | |
+| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.48/0.66/0.66 us | 0.63/0.73/0.72 us | 0.41/0.63/0.63 us |  |
+| Sink settling off, worst code (`sink_step.off_us`) | at most 0.5 us | 0.004 us | 0.004 us | 0.004 us |  |
+| Sink overshoot, codes 1/128/255 (`sink_step.overshoot_pct`) | at most 5% | 1.8/0.01/0.01% | 2.2/0.00/0.01% | 2.1/0.01/0.01% |  |
+| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.35/0.58/0.58 us | 0.49/0.74/0.73 us | 0.26/0.47/0.46 us |  |
 | Source settling off, worst code (`source_step.off_us`) | at most 0.5 us | 0.006 us | 0.008 us | 0.006 us |  |
-| Source overshoot, codes 1/128/255 (`source_step.overshoot_pct`) | at most 5% | 1.0/0.6/0.1% | 0.8/1.0/0.3% | 1.2/0.1/0.0% | |
-| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 56.6 deg | 57.6 deg | 56.3 deg |  |
+| Source overshoot, codes 1/128/255 (`source_step.overshoot_pct`) | at most 5% | 1.0/0.6/0.1% | 0.8/1.0/0.3% | 1.2/0.1/0.0% |  |
+| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 57.1 deg | 57.9 deg | 56.3 deg |  |
 | Source loop phase margin, least of 16 (`source_loop.phase_margin_deg`) | at least 45 deg | 60.3 deg | 59.5 deg | 60.5 deg |  |
-| Sink output loops at 0.8 and 4.5 V, least of 16 (`sink_loop_range.phase_margin_deg`) | at least 45 deg |  | 56.1 deg | 55.5 deg |  |
+| Sink output loops at 0.8 and 4.5 V, least of 16 (`sink_loop_range.phase_margin_deg`) | at least 45 deg |  | 57.1 deg | 55.5 deg |  |
 | Source output loops at VH - 0.8 and VH - 4.5 V, least of 16 (`source_loop_range.phase_margin_deg`) | at least 45 deg |  | 57.4 deg | 59.3 deg |  |
-| Reference buffer phase margin (`reference_loop.pm_buffer_deg`) | at least 45 deg | 59.0 deg | 64.6 deg | 56.8 deg |  |
-| Reference follower phase margin (`reference_loop.pm_follower_deg`) | at least 55 deg | 60.8 deg | 64.5 deg | 58.1 deg |  |
+| Reference buffer phase margin (`reference_loop.pm_buffer_deg`) | at least 45 deg | 59.8 deg | 65.1 deg | 57.5 deg |  |
+| Reference follower phase margin (`reference_loop.pm_follower_deg`) | at least 55 deg | 60.8 deg | 64.5 deg | 58.2 deg |  |
 | Output current with a supply missing (`powerup.leak_ua`) | at most 1 uA | 0.40 uA | 0.40 uA | 0.39 uA |  |
 | Output current with a supply missing (`powerup_late.leak_ua`) | at most 1 uA | 0.40 uA | 0.40 uA | 0.39 uA |  |
-| Output current with a supply missing (`dropout.leak_ua`) | at most 1 uA | 0.03 uA | 0.05 uA | 0.03 uA |  |
-| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% |  |  |  | 0.66% |
-| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 0.69 LSB |
+| Output current with a supply missing (`dropout.leak_ua`) | at most 1 uA | 0.02 uA | 0.02 uA | 0.02 uA |  |
+| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% |  |  |  | 0.31% |
+| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 2.47 LSB (missed) |
 | Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 0.80 LSB |
 | Model against transistors, full scale (`model.fs_error_pct`) | at most 2% | 0.026% | 0.055% | 0.056% |  |
 | Failed checks of the logic bench (`logic.failures`) | 0 | 0 |  |  |  |
@@ -91,9 +91,9 @@ array's `SIGNOFF PASS`, and the crossings' `SIGNOFF OPEN` (its row `sink_oversho
 | Routing violations of the control (`flow.route_violations`) | 0 | 0 |  |  |  |
 | Worst setup slack of the control, slow and fast corners, 5% derate (`flow.setup_slack_ns`) | at least 0 | 18.03 ns |  |  |  |
 | Worst hold slack of the control (`flow.hold_slack_ns`) | at least 0 | 0.16 ns |  |  |  |
-| Sink overshoot at code 128, avdd 3.6 V (`sink_step.overshoot_pct`, crossing row) | at most 5% |  | 3.30% |  |  |
-| Sink current at code 255 after 5 us, avdd 3.0 V (`sink_step.final_ma`, crossing row) | 2.4225 to 2.6775 mA |  |  | 2.172 mA (missed) |  |
-| Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration; 2.545 mA the worst) | 2.4225 to 2.6775 mA | met | met | met | |
+| Sink overshoot at code 128, avdd 3.6 V (`sink_step.overshoot_pct`, crossing row) | at most 5% |  | 0.004% |  |  |
+| Sink current at code 255 after 5 us, avdd 3.0 V (`sink_step.final_ma`, crossing row) | 2.4225 to 2.6775 mA |  |  | 2.546 mA |  |
+| Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration; 2.549 to 2.553 mA) | 2.4225 to 2.6775 mA | met | met | met | |
 
 The drawn sink array passes KLayout's and Magic's DRC with no marker and matches its schematic in LVS; density and
 antenna rules were not run. The four planted faults were caught: the MSB's eight top-row return lanes drawn 0.8 um wide
@@ -101,43 +101,40 @@ instead of 2.08 um in the layout and its schematic lines (the sense-path test, w
 avdd pull-up of `hold_vh` left out of the supply monitor (`monitor_avdd_threshold`), one unit left out of the source
 copy's degeneration string (`reference_ratio`), and the comparator's sense inverted for trim bit 2 in the SAR
 (`logic_bench`). The supply benches recalibrate twice in `dropout` and count no harness error, and no calibration
-finishes while a supply is missing. The twenty-sample records in `doc/mismatch-record.md` predate this circuit.
+finishes while a supply is missing. The twenty-sample records in `doc/mismatch-record.md` were run on this circuit.
 
-The balance at tt (0.237%) is larger than the 0.050% of the earlier landing, and the sink/source on-edge difference
-grew from 36 to 47 ns after the MSB pads were enlarged; both stay far inside their rows, and the cause of the balance
-change has not been traced yet.
+The sink's on edge now trails or leads the source's by 14 to 48 ns, after the pads of bits 5 to 7 grew to keep the
+faster folded sink OTA in step (`doc/failures/edge-matching.md`).
 
 ### Run time
 
-The run above took 34 minutes of wall time and 232 CPU minutes (user and system time of `.ci/run` and its children)
-on 8 cores, against an aim of 30 minutes and 150 CPU minutes, so it misses the CPU aim, and a 2-core machine would
-need about 116 minutes against CI's 120. The item stands on the pending list (`ci:cpu_minutes`). Two other clean-clone
-runs the same evening took 221 and 253 CPU minutes. A 30-hold slice of `sink_dc` took the same CPU at the previous
-landing (0af70af) and at this commit on the same host (48 and 47 s), so the benches did not get slower a run: the host
-ran slower than in the earlier measurements, and the new benches (`sink_loop_range`, `source_loop_range`,
-`reference_loop` and the crossing rows) add about 10 CPU minutes. The minutes per bench below are the sums of each
-run's wall time, from its run folder's file times, with 8 runs sharing 8 cores; the model, logic and flow benches and
-the fault reruns make up the rest.
+The run above took 41 minutes of wall time and 298 CPU minutes (user and system time of `.ci/run` and its children)
+on 8 cores, against an aim of 30 minutes and 150 CPU minutes, so it misses both aims, and a 2-core machine would need
+about 150 minutes against CI's 120. The item stands on the pending list (`ci:cpu_minutes`). The host ran slowly that
+hour: benches whose circuits did not change since the run of b8c4c05 (232 CPU minutes) took 1.6 to 1.9 times as long
+(`source_dc` 22.4 against 14.2 minutes, `cal_sensor_check` 10.9 against 5.7). The supply benches and `system` now run
+at ngspice's looser step control for XSPICE devices with Gear integration, which took a third off the supply benches
+and a fifth off `system` with the same figures in side-by-side runs; the attempts that did not pay are in
+`doc/failures/ci-run-time.md`. The minutes per bench below are the sums of each run's wall time, from its run
+folder's file times, with 8 runs sharing 8 cores; the model, logic and flow benches and the fault reruns make up the
+rest.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| system | 3 corners and 5 samples | 46.6 |
-| dropout, powerup, powerup_late | 3 corners each | 66.0 |
-| sink_dc | 3 corners and 5 samples | 39.3 |
-| source_dc | 3 corners and 5 samples | 14.2 |
-| sink_loop, source_loop | 3 corners each | 27.2 |
-| sink_loop_range, source_loop_range | 2 corners and 2 levels each | 6.0 |
-| reference_loop | 3 corners | 1.0 |
-| sink_step, source_step | 11 and 9 | 12.4 |
-| cal_sensor_check, supply_monitor_check, reference_check, shifter_check | 17 | 11.3 |
+| sink_dc | 3 corners and 5 samples | 59.7 |
+| system | 3 corners and 5 samples | 51.0 |
+| dropout, powerup, powerup_late | 3 corners each | 59.5 |
+| source_dc | 3 corners and 5 samples | 22.4 |
+| sink_loop, source_loop | 3 corners each | 36.5 |
+| sink_loop_range, source_loop_range | 2 corners and 2 levels each | 10.0 |
+| reference_loop | 3 corners | 2.0 |
+| sink_step, source_step | 11 and 9 | 18.1 |
+| cal_sensor_check, supply_monitor_check, reference_check, shifter_check | 17 | 22.6 |
 
-The loop benches spend almost all their time in operating points, about 7 s each at tt, because ngspice solves one
-again for every ac analysis and each needs gmin stepping; the range benches hold one array and the reference alone,
-which took a run from about 150 to 100 s on the sink and from 200 to 80 s on the source. The loop benches save only
-the nodes that their gains need, because eight runs at once that kept every node of the extracted array ran the
-machine out of memory. The extracted array now holds 558 transistors instead of 659. Looser step control in the
-supply benches (ngspice's `xtrtol`) halved their time, but let `dropout` ring numerically at ss_cold, so it was taken
-back (`doc/failures/supply-bench-step-tolerance.md`).
+`sink_dc` spends more than half of its time points in the 20 ns after each code edge, where the kit's buffers and
+the level shifters switch, and the loop benches spend almost all their time in operating points, because ngspice
+solves one again for every ac analysis and each needs gmin stepping. The loop benches save only the nodes that their
+gains need, because eight runs at once that kept every node of the extracted array ran the machine out of memory.
 
 `make system` alone, the whole circuit at tt with the extracted array, takes about 5 to 6 minutes of one core.
 

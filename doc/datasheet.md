@@ -73,46 +73,48 @@ diode drop. Keep VH up whenever an electrode is connected.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit b8c4c05 on 2026-12-24
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit dac0dcd on 2026-12-24
 (`signoff run` on `signoff/initbalancedac.toml`, `signoff/sink_array.toml` and `signoff/crossings.toml`). The sink
 array is its extracted layout in every bench that holds it, and every other block is its schematic. The corners are
 tt (3.3 V, 37 C, dvdd 1.8 V, vh 5.0 V), ss_cold (3.0 V, -20 C, 1.62 V, 4.5 V, resistors and capacitors high) and
 ff_hot (3.6 V, 85 C, 1.98 V, 5.5 V, low). The mismatch column is the worst of five fixed-seed samples at tt. Rows
-marked stretch are goals and gate nothing.
+marked stretch are goals and gate nothing. The sink's DNL under mismatch, a stretch row, was missed in the first
+sample (2.47 LSB at the MSB step); the twenty-sample record in `doc/mismatch-record.md` shows two of twenty parts
+above 1 LSB.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch |
 |---|---|---|---|---|---|
-| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.237% | 0.004% | 0.159% |  |
-| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.034% | 0.143% | 0.024% | 0.103% |
-| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.46% | 0.64% | 0.47% | 0.87% |
-| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 30 | 30 | 30 | 29 |
+| Balance of a full-scale biphasic pulse (`system.balance_pct`) | at most 1% | 0.184% | 0.186% | 0.036% |  |
+| Mismatch after calibration (`system.mismatch_pct`) | at most 1% | 0.099% | 0.026% | 0.058% | 0.098% |
+| Mismatch before trim (`system.mismatch_untrimmed_pct`) | printed | 0.40% | 0.47% | 0.44% | 1.36% |
+| Trim code after calibration, distance from 0 and 63 (`system.trim_margin_codes`) | at least 8 | 30 | 30 | 30 | 27 |
 | Calibration done after reset release (`system.done_us`) | at most 80 us | 49.5 us | 49.5 us | 49.5 us |  |
-| Sink and source on-edge difference (`system.edge_delay_difference_ns`) | at most 100 ns | 47 ns | 18 ns | 35 ns |  |
+| Sink and source on-edge difference (`system.edge_delay_difference_ns`) | at most 100 ns | 14 ns | 28 ns | 48 ns |  |
 | Quiescent current, code 0 (`system.iq_ma`) | at most 1.2 mA at tt | 0.60 mA |  |  |  |
-| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.541 mA | 2.538 mA | 2.547 mA |  |
-| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.01 | -0.01 | -0.00 |  |
+| Full-scale sink current (`sink_dc.fs_ma`) | 2.4225 to 2.6775 mA | 2.543 mA | 2.542 mA | 2.549 mA |  |
+| Sink DNL, least (`sink_dc.dnl_min_lsb`) | above -0.9 LSB | -0.00 | -0.00 | -0.00 |  |
 | Source DNL, least (`source_dc.dnl_min_lsb`) | above -0.9 LSB | -0.01 | -0.00 | -0.06 |  |
-| Sink branch error against its weight, largest (`sink_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.020% |  |  |  |
+| Sink branch error against its weight, largest (`sink_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.016% |  |  |  |
 | Source branch error against its weight, largest (`source_dc.branch_error_max_pct`) | at most 0.1% at tt | 0.035% |  |  |  |
-| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.007% | 0.004% | 0.164% |  |
+| Sink compliance, five levels 0.8 to 4.5 V (`sink_dc.compliance_pct`) | at most 1% | 0.006% | 0.003% | 0.163% |  |
 | Source compliance, five levels (`source_dc.compliance_pct`) | at most 1% | 0.16% | 0.18% | 0.20% |  |
-| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.48/0.51/0.50 us | 0.63/0.72/0.71 us | 0.41/0.41/0.41 us | |
-| Sink settling off, worst code (`sink_step.off_us`) | at most 0.5 us | 0.003 us | 0.004 us | 0.003 us |  |
-| Sink overshoot, codes 1/128/255 (`sink_step.overshoot_pct`) | at most 5% | 2.0/1.6/0.1% | 2.5/0.3/0.0% | 2.3/1.4/0.2% | |
-| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.35/0.58/0.58 us | 0.49/0.74/0.73 us | 0.26/0.47/0.46 us | |
+| Sink settling on, codes 1/128/255 (`sink_step.on_us`) | at most 1.5 us | 0.48/0.66/0.66 us | 0.63/0.73/0.72 us | 0.41/0.63/0.63 us |  |
+| Sink settling off, worst code (`sink_step.off_us`) | at most 0.5 us | 0.004 us | 0.004 us | 0.004 us |  |
+| Sink overshoot, codes 1/128/255 (`sink_step.overshoot_pct`) | at most 5% | 1.8/0.01/0.01% | 2.2/0.00/0.01% | 2.1/0.01/0.01% |  |
+| Source settling on, codes 1/128/255 (`source_step.on_us`) | at most 1.5 us | 0.35/0.58/0.58 us | 0.49/0.74/0.73 us | 0.26/0.47/0.46 us |  |
 | Source settling off, worst code (`source_step.off_us`) | at most 0.5 us | 0.006 us | 0.008 us | 0.006 us |  |
-| Source overshoot, codes 1/128/255 (`source_step.overshoot_pct`) | at most 5% | 1.0/0.6/0.1% | 0.8/1.0/0.3% | 1.2/0.1/0.0% | |
-| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 56.6 deg | 57.6 deg | 56.3 deg |  |
+| Source overshoot, codes 1/128/255 (`source_step.overshoot_pct`) | at most 5% | 1.0/0.6/0.1% | 0.8/1.0/0.3% | 1.2/0.1/0.0% |  |
+| Sink loop phase margin, least of 16 (`sink_loop.phase_margin_deg`) | at least 45 deg | 57.1 deg | 57.9 deg | 56.3 deg |  |
 | Source loop phase margin, least of 16 (`source_loop.phase_margin_deg`) | at least 45 deg | 60.3 deg | 59.5 deg | 60.5 deg |  |
-| Sink output loops at 0.8 and 4.5 V, least of 16 (`sink_loop_range.phase_margin_deg`) | at least 45 deg |  | 56.1 deg | 55.5 deg |  |
+| Sink output loops at 0.8 and 4.5 V, least of 16 (`sink_loop_range.phase_margin_deg`) | at least 45 deg |  | 57.1 deg | 55.5 deg |  |
 | Source output loops at VH - 0.8 and VH - 4.5 V, least of 16 (`source_loop_range.phase_margin_deg`) | at least 45 deg |  | 57.4 deg | 59.3 deg |  |
-| Reference buffer phase margin (`reference_loop.pm_buffer_deg`) | at least 45 deg | 59.0 deg | 64.6 deg | 56.8 deg |  |
-| Reference follower phase margin (`reference_loop.pm_follower_deg`) | at least 55 deg | 60.8 deg | 64.5 deg | 58.1 deg |  |
+| Reference buffer phase margin (`reference_loop.pm_buffer_deg`) | at least 45 deg | 59.8 deg | 65.1 deg | 57.5 deg |  |
+| Reference follower phase margin (`reference_loop.pm_follower_deg`) | at least 55 deg | 60.8 deg | 64.5 deg | 58.2 deg |  |
 | Output current with a supply missing (`powerup.leak_ua`) | at most 1 uA | 0.40 uA | 0.40 uA | 0.39 uA |  |
 | Output current with a supply missing (`powerup_late.leak_ua`) | at most 1 uA | 0.40 uA | 0.40 uA | 0.39 uA |  |
-| Output current with a supply missing (`dropout.leak_ua`) | at most 1 uA | 0.03 uA | 0.05 uA | 0.03 uA |  |
-| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% |  |  |  | 0.66% |
-| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 0.69 LSB |
+| Output current with a supply missing (`dropout.leak_ua`) | at most 1 uA | 0.02 uA | 0.02 uA | 0.02 uA |  |
+| Mid-code balance, no-gap pair (`system.mismatch_mid_pct`, stretch) | at most 1% |  |  |  | 0.31% |
+| Sink DNL magnitude under mismatch (`sink_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 2.47 LSB (missed) |
 | Source DNL magnitude under mismatch (`source_dc.dnl_abs_max_lsb`, stretch) | at most 1 LSB |  |  |  | 0.80 LSB |
 | Model against transistors, full scale (`model.fs_error_pct`) | at most 2% | 0.026% | 0.055% | 0.056% |  |
 | Failed checks of the logic bench (`logic.failures`) | 0 | 0 |  |  |  |
@@ -120,9 +122,9 @@ marked stretch are goals and gate nothing.
 | Routing violations of the control (`flow.route_violations`) | 0 | 0 |  |  |  |
 | Worst setup slack of the control, slow and fast corners, 5% derate (`flow.setup_slack_ns`) | at least 0 | 18.03 ns |  |  |  |
 | Worst hold slack of the control (`flow.hold_slack_ns`) | at least 0 | 0.16 ns |  |  |  |
-| Sink overshoot at code 128, avdd 3.6 V (`sink_step.overshoot_pct`, crossing row) | at most 5% |  | 3.30% |  |  |
-| Sink current at code 255 after 5 us, avdd 3.0 V (`sink_step.final_ma`, crossing row) | 2.4225 to 2.6775 mA |  |  | 2.172 mA (missed) |  |
-| Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration; 2.545 mA the worst) | 2.4225 to 2.6775 mA | met | met | met | |
+| Sink overshoot at code 128, avdd 3.6 V (`sink_step.overshoot_pct`, crossing row) | at most 5% |  | 0.004% |  |  |
+| Sink current at code 255 after 5 us, avdd 3.0 V (`sink_step.final_ma`, crossing row) | 2.4225 to 2.6775 mA |  |  | 2.546 mA |  |
+| Drawn sink array full scale (`sink_array_check.fs_ma`, analog configuration; 2.549 to 2.553 mA) | 2.4225 to 2.6775 mA | met | met | met | |
 
 ## Curves
 

@@ -1,25 +1,26 @@
 # Mismatch record at tt
 
-The binding and stretch rows under mismatch run five fixed-seed samples in CI. Longer records of twenty samples run outside CI with `make mismatch-record` (add `JOBS=3` to limit the cores). The figures below come from that target, run at tt on 2026-12-23, for `sink_dc` on commit 283e758 and for `source_dc` and `reference_check` on commit 874bec9. The sink array is its extracted layout.
-
-This record predates the cascoded mirror of the symmetrical OTAs, the reference buffer's and follower's larger output stages, the sense ground and the larger MSB pads (commits a8069d3 to 7f52294), and it was not run again after them. The five-sample rows of the CI run in the README are the figures under mismatch for the present circuit.
+The binding and stretch rows under mismatch run five fixed-seed samples in CI. Longer records of twenty samples run outside CI with `make mismatch-record` (add `JOBS=3` to limit the cores, and `MISMATCH_BENCHES` to pick benches). The figures below come from that target, run at tt on 2026-12-24: `sink_dc` on commit 8865ddf (build/mismatch_sink.log, three runs at a time), and `source_dc` and `reference_check` on commit 6c595ba, whose source array and reference cells are the same as at 8865ddf. The sink array is its extracted layout.
 
 | Figure | Twenty samples | Bench |
 |---|---|---|
-| Sink `dnl_abs_max_lsb` | 0.14 to 0.68 LSB, every sample within 1 LSB | `sink_dc` |
-| Sink `msb_error_lsb` | -0.68 to 0.52 LSB, sigma 0.33 LSB | `sink_dc` |
-| Sink `dnl_min_lsb` | -0.68 to -0.07 LSB | `sink_dc` |
-| Sink full scale | 2.532 to 2.553 mA, sigma 6.0 uA | `sink_dc` |
-| Source `dnl_abs_max_lsb` | 0.09 to 1.04 LSB, one sample (the twentieth) above 1 LSB | `source_dc` |
-| Source `msb_error_lsb` | -1.04 to 0.22 LSB, sigma 0.35 LSB | `source_dc` |
-| Source `dnl_min_lsb` | -1.04 to -0.09 LSB | `source_dc` |
-| vref_sink buffer offset | -1.34 to 0.73 mV, sigma 0.50 mV (3 sigma 1.49 mV) | `reference_check` |
+| Sink `dnl_abs_max_lsb` | 0.21 to 2.47 LSB, two samples (the first and the eighteenth) above 1 LSB | `sink_dc` |
+| Sink `msb_error_lsb` | -1.01 to 2.47 LSB, sigma 0.83 LSB | `sink_dc` |
+| Sink `dnl_min_lsb` | -1.01 to -0.05 LSB | `sink_dc` |
+| Sink `inl_max_lsb` | 0.20 to 1.24 LSB | `sink_dc` |
+| Sink branch error, sigma per bit 0 to 7 | 1.34, 1.37, 0.68, 0.66, 0.95, 0.60, 0.38, 0.33% | `sink_dc` |
+| Sink full scale | 2.525 to 2.562 mA, sigma 9.7 uA | `sink_dc` |
+| Source `dnl_abs_max_lsb` | 0.11 to 0.80 LSB, every sample within 1 LSB | `source_dc` |
+| Source `msb_error_lsb` | -0.46 to 0.80 LSB, sigma 0.32 LSB | `source_dc` |
+| Source `dnl_min_lsb` | -0.46 to -0.05 LSB | `source_dc` |
+| Source full scale | 2.537 to 2.577 mA, sigma 9.3 uA | `source_dc` |
+| vref_sink buffer offset | -1.34 to 0.74 mV, sigma 0.50 mV | `reference_check` |
 | vref_source follower offset | -0.53 to 1.02 mV, sigma 0.44 mV | `reference_check` |
-| Source to sink reference ratio | -0.64 to 1.16%, sigma 0.45% | `reference_check` |
+| Source to sink reference ratio | -0.51 to 1.30%, sigma 0.45% | `reference_check` |
 | Half-step current | 3.18 to 3.20 uA | `reference_check` |
 
-The source's largest DNL magnitude under mismatch is set by its MSB transition (code 127 to 128). With a mean of -0.29 LSB at this corner and a sigma of 0.35 LSB, about 2% of parts are expected above 1 LSB there, and one of these twenty samples is. The stretch row `source_dnl_mc` gates nothing, and the binding row (DNL above -0.9 LSB at each corner) is judged without mismatch.
+## Findings
 
-An earlier run of the sink record, with device bypass on in `sink_dc`, failed one sample (the tenth) on the bench's settling check, because bypass left 0.02 LSB of step-to-step jitter on full scale. The bench now runs without bypass, and the record above has a largest drift of 0.0002 LSB.
+The sink's linearity under mismatch is worse than in the previous record (commits 283e758 and 874bec9), where its largest DNL magnitude was 0.68 LSB and the sigma of its MSB step 0.33 LSB. Now two of twenty samples exceed 1 LSB at the MSB step (2.47 and 1.01 LSB), and the eighteenth reads -1.01 LSB there, below the -0.9 LSB that the binding DNL row holds without mismatch. The stretch row `sink_dnl_mc` (DNL within 1 LSB under mismatch) is therefore missed on this record. The sink circuit changed in many ways between the two records (the cascoded symmetrical OTA, the sense ground, the folded OTA's shorter mirror without its clamp, the per-unit return lanes and Kelvin resistors, larger pads), and this record does not say which of them widened the spread; the per-bit sigmas above are the first place to look. Adding devices also reorders every later mismatch draw, so samples cannot be compared one by one between records.
 
-The reference cells are unchanged since the previous record, yet their figures moved (follower offset sigma 0.32 mV then, 0.44 mV now). The source array in the same bench has gained devices since, which probably moves every later draw, so the samples of this record should not be compared one by one with earlier records.
+The source array is unchanged since the previous record and now stays within 1 LSB in every sample (one sample of twenty read 1.04 LSB then), which is within the spread of twenty draws.
