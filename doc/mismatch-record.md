@@ -21,6 +21,8 @@ The binding and stretch rows under mismatch run five fixed-seed samples in CI. L
 
 ## Findings
 
-The sink's linearity under mismatch is worse than in the previous record (commits 283e758 and 874bec9), where its largest DNL magnitude was 0.68 LSB and the sigma of its MSB step 0.33 LSB. Now two of twenty samples exceed 1 LSB at the MSB step (2.47 and 1.01 LSB), and the eighteenth reads -1.01 LSB there, below the -0.9 LSB that the binding DNL row holds without mismatch. The stretch row `sink_dnl_mc` (DNL within 1 LSB under mismatch) is therefore missed on this record. The sink circuit changed in many ways between the two records (the cascoded symmetrical OTA, the sense ground, the folded OTA's shorter mirror without its clamp, the per-unit return lanes and Kelvin resistors, larger pads), and this record does not say which of them widened the spread; the per-bit sigmas above are the first place to look. Adding devices also reorders every later mismatch draw, so samples cannot be compared one by one between records.
+The sink's linearity under mismatch is worse than in the previous record (commits 283e758 and 874bec9), where its largest DNL magnitude was 0.68 LSB and the sigma of its MSB step 0.33 LSB. Now two of twenty samples exceed 1 LSB at the MSB step (2.47 and 1.01 LSB), and the eighteenth reads -1.01 LSB there, below the -0.9 LSB that the binding DNL row holds without mismatch. The stretch row `sink_dnl_mc` (DNL within 1 LSB under mismatch) is therefore missed on this record. The sink circuit changed in many ways between the two records (the cascoded symmetrical OTA, the sense ground, the folded OTA's shorter mirror without its clamp, the per-unit return lanes and Kelvin resistors, larger pads), and this record alone does not say which of them widened the spread.
+
+A check on the schematic points at the folded OTA's mirror. `signoff sim signoff/initbalancedac.toml sink_dc --corner tt --schematic --samples 20` was run once with the mirror at l = 7 um (commit b659d6a) and once with it at l = 14 um, the only difference, so both runs drew the same twenty samples. With l = 7 um the largest DNL magnitude was 1.69 LSB and the MSB step's sigma 0.78 LSB; with l = 14 um they were 0.97 and 0.51 LSB. The sigmas of bits 5, 6 and 7 fell from 0.65, 0.42 and 0.31% to 0.43, 0.29 and 0.20%, while bits 0 to 4 (the symmetrical OTA) stayed within 0.08%. The shorter mirror doubles its share of the OTA's offset, because its gm rises by about the square root of 2 while its area halves. A mirror of the same W/L at four times the area (w = 13.5 um, l = 14 um) keeps the headroom that mended the fast-hot crossing and the offset of the l = 14 um mirror; it was not run. Adding devices also reorders every later mismatch draw, so samples cannot be compared one by one between records.
 
 The source array is unchanged since the previous record and now stays within 1 LSB in every sample (one sample of twenty read 1.04 LSB then), which is within the spread of twenty draws.
