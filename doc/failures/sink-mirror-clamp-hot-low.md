@@ -19,3 +19,6 @@ The mirror is l=7 (half its gate area, twice its W/L), so its gate sits about 0.
 | ss_cold_high, code 128, overshoot | 3.30% | 0.005% |
 
 At tt the largest branch error of `sink_dc` fell from 0.020% to 0.010%. `sink_loop` gave least margins of 57.0, 57.8 and 56.3 deg at tt, ss_cold and ff_hot, and `sink_loop_range` 55.5 deg (ff_hot, 4.5 V). `signoff run signoff/sink_array.toml` ends SIGNOFF PASS.
+
+## Cost found later
+The shorter mirror doubles its share of the folded OTA's offset. In the mismatch record at 8865ddf two of twenty samples read more than 1 LSB at the MSB step, and on the schematic with the same twenty draws the l = 7 um mirror gave 1.69 LSB at most against 0.97 LSB at l = 14 um (doc/mismatch-record.md). The stretch row `sink_dnl_mc` is missed and listed. A mirror of the same W/L at four times the area (w = 13.5 um, l = 14 um) should keep the headroom and the old offset; it has not been run.
