@@ -134,14 +134,7 @@ def path_resistance(metal, units, start, end, metal_scale):
         edges = [(a, b, ohms * metal_scale) for a, b, ohms, *_ in metal] + [(a, b, UNIT_OHMS) for a, b in units]
 
     # keep only the part connected to start
-    reach, frontier = {start}, [start]
-    while frontier:
-        node = frontier.pop()
-        for a, b, _ in edges:
-            for here, there in ((a, b), (b, a)):
-                if here == node and there not in reach:
-                    reach.add(there)
-                    frontier.append(there)
+    reach = reachable([(a, b) for a, b, _ in edges], start)
     assert end in reach, f"no resistive path from {start} to {end} in the extracted netlist"
     nodes = sorted(reach - {end})
     index = {node: i for i, node in enumerate(nodes)}
@@ -245,18 +238,22 @@ def test_kelvin_point_of_every_parallel_bit_averages_its_units():
     assert not misses, f"bits whose Kelvin point does not average their units: {misses}"
 
 
-def branch_nodes(metal, units, start):
-    """Nodes reached from start through sense units and metal, short of vss_sense and vss."""
-    edges = [(a, b) for a, b, *_ in metal] + list(units)
+def reachable(edges, start, stops=()):
+    """Nodes joined to start through the edges (a, b), not passing through the stop nodes."""
     reach, frontier = {start}, [start]
     while frontier:
         node = frontier.pop()
         for a, b in edges:
             for here, there in ((a, b), (b, a)):
-                if here == node and there not in reach and there not in ("vss_sense", "vss"):
+                if here == node and there not in reach and there not in stops:
                     reach.add(there)
                     frontier.append(there)
     return reach
+
+
+def branch_nodes(metal, units, start):
+    """Nodes reached from start through sense units and metal, short of vss_sense and vss."""
+    return reachable([(a, b) for a, b, *_ in metal] + list(units), start, ("vss_sense", "vss"))
 
 
 def test_sense_paths_hold_resistance_times_weight_equal():
