@@ -305,7 +305,8 @@ others from its extracted layout.
        is within 0.04% of its weight on both arrays (sink +0.015 to +0.028% on the schematic, source -0.013 to
        +0.036%, commit a8069d3). Outside tt the source's bits 0 to 4 read -0.13 to -0.17% at ss_cold and +0.07 to
        +0.18% at ff_hot, because its turn device's drain is placed from vss while its reference sits below VH;
-       the sink stays within 0.072% (clean-clone run of b8c4c05, extracted sink).
+       the sink stays within 0.082% (0.016% at tt, clean-clone run of dac0dcd, extracted sink with the
+       shorter folded-OTA mirror and the per-unit return lanes).
      - ``sink_dc`` and ``source_dc`` print ``branch_error0_pct`` to ``branch_error7_pct`` and ``inl_max_lsb``;
        rows ``sink_branch_error`` and ``source_branch_error`` at 0.1% at tt.
    * - R4-2
